@@ -1,0 +1,39 @@
+# Ortrim build and test
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+RTL := rtl/ortrim_cal.sv rtl/ortrim_cal_cosim.sv
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt_027C_1v80
+
+.PHONY: all netlists rtl sim test clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# netlist a leaf cell; xschem wants its own folder under HOME
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $<, see $(@D)/$*.log"; exit 1; }
+
+rtl: build/ortrim_cal_cosim.vvp
+
+# compile the search for d_cosim, its wrapper as the only root
+build/ortrim_cal_cosim.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s ortrim_cal_cosim -o $@ $(RTL)
+
+sim: all
+	signoff sim signoff/ortrim.toml channel --corner $(CORNER)
+
+test: all
+	tests/run.tcl
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "open items (signoff/pending):"; cat signoff/pending
+
+clean:
+	rm -rf build spec

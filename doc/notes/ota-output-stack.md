@@ -1,0 +1,23 @@
+# OTA output stack
+
+## Plain cascodes stop near 55 dB
+
+The first cut was a plain folded cascode. With PMOS sources of W=40, L=1 it reached 43 dB at ss, 125 C, because the sources had a Vdsat of 0.18 V against about 0.19 V of Vsd. Widening them until every source and cascode had 50 mV of margin up to 1.26 V raised the gain only to 52 to 55 dB in mid-range, at every corner including tt.
+
+The cause is the output conductance of these devices close to the knee. A pfet_01v8_lvt at 15 to 25 uA still has a gds of 12 to 25 uS at a Vsd of 0.16 to 0.20 V, which is Vdsat plus 50 to 80 mV, against 3 to 5 uS at 0.35 V. Longer channels help little there (L=3 gives 8 uS at 0.20 V), and a W of 300 to 400 moved the mid-range gain from 55 dB only to 58 dB. The PMOS cascode reaches a gm/gds of about 60, so the upper half of the output resistance stayed near 2 MOhm. The PMOS source gets the same Vsd at every supply, because PCAS is a diode drop below vdd, so tt was no better than ss.
+
+## Gain boosting of the output-side cascodes
+
+The output-side cascodes (Mpcn and Mncn) are therefore driven by small boosters. The PMOS booster is an NMOS pair that compares trimn with trimp, and the NMOS booster compares sinkn with sinkp, so the input-side branch, which PCAS and NCAS set, is the reference and no bias level is added. The boosters take 3 uA in all. With them the gain is 76 dB or more from 0.40 V to 1.20 V at the four corners.
+
+The first NMOS booster was a PMOS pair with its gates on sinkn and sinkp at about 0.2 V. Its tail then sits one Vsg above 0.2 V, which at ff, 125 C is below what the cascode gate needs plus a Vdsat. The pair ran in triode with a gain near 2, and sinkn settled 50 mV below sinkp. Narrowing the pair to lift its Vsg raised its Vdsat by the same amount. The booster now lifts sinkn and sinkp by a PMOS follower each and compares them with an NMOS pair, which leaves room at every corner.
+
+The PMOS booster pair uses L=2 so that its tail stays below pgate at ss, -40 C, where pgate is lowest (about 0.74 V).
+
+## Headroom above 1.26 V
+
+At 1.62 V the PMOS source and cascode share 0.36 V above 1.26 V. The PCAS diode width sets the split. The sources (W=160) and cascodes (W=90) were widened until both had 50 mV of margin at ss, 125 C and at ff, 125 C, 1.98 V, and the PCAS diode was set to W=3.8, which balances the two. At the crossing of ff, 125 C with 1.62 V the two Vdsat add up to 0.27 V, so the best split leaves about 47 mV on the output cascode at 1.26 V. The gain there is still 73 dB over the read range and 66 dB at 1.26 V.
+
+## Bias levels
+
+The PCAS and NCAS generators are single diodes at a higher current density than the cascodes that they bias. The margin that they give scales with Vdsat, so it is smallest cold, where Vdsat is smallest. The PMOS sources run at about 22 uA instead of 25 uA at tt, because the PCRS diode sits at a Vsd of about 0.55 V and the sources at about 0.2 V. Scaling the sources up by 10 percent to make up for this cost 5 mV of margin at ss, 125 C and was not kept.

@@ -18,17 +18,20 @@ meas tran code find bits at=19.4u
 meas tran out_closed find v(out) at=19.45u
 meas tran vref_closed find v(vref) at=19.45u
 meas tran out_open find v(out) at=19.95u
+meas tran col_opened find v(col) at=19.5u
 meas tran col_signal find v(col) at=19.95u
 meas tran col_reset find v(col) at=20.45u
 meas tran col_read find v(col) at=21.5u
 meas tran out_read find v(out) at=21.5u
 let offset_closed_mv = abs(out_closed - vref_closed) * 1e3
-let offset_open_mv = abs(out_open - vref_closed) * 1e3 / 4
+* Refer out to the column level at which S_rst opened, because the photodiode still leaks when hot.
+let col_drift_mv = (col_signal - col_opened) * 1e3
+let offset_open_mv = abs(out_open - vref_closed + 4 * (col_signal - col_opened)) * 1e3 / 4
 let offset_mv = max(offset_closed_mv, offset_open_mv)
 let gain = (out_open - out_read) / (col_read - col_signal)
 let kick_mv = (col_read - col_reset) * 1e3
 let col_swing_mv = (col_read - col_signal) * 1e3
-print offset_closed_mv offset_open_mv offset_mv gain kick_mv col_swing_mv out_read
+print col_drift_mv offset_closed_mv offset_open_mv offset_mv gain kick_mv col_swing_mv out_read
 
 meas tran supply_current avg i(vsupply) from=19.0u to=19.4u
 meas tran supply_level avg v(vsrc) from=19.0u to=19.4u

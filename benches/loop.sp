@@ -35,6 +35,24 @@ rcolumn2 colsrc col2 10k
 ccolumn2 col2 0 1p
 xcolload2 col2 ncrs2 ncas2 vss ortrim_colload
 
+* trimref loop
+* The amplifier drives its own pass device, so vref to sense is a unity follower and the loop gain is
+* T = H / (1 - H) with H = v(sense) / v(vref3). A Tian break at the amplifier input agrees within 0.5 degree.
+xiref3 vdd vss iin3 ortrim_iref
+xcbias3 vdd vss iin3 ncrs3 ncas3 pcas3 pcrs3 ortrim_cbias
+vref3 vref3src 0 dc 1.2 ac 1
+rref3 vref3src vref3 200
+xtrimref3 vdd vss vref3 ncrs3 idac3 ortrim_trimref
+* Code 32 with half low. The folding nodes go to vdd, because their level does not reach the trimref loop.
+xtrimdac3 vdd vss idac3 trim53 trim43 trim33 trim23 trim13 trim03 half3 vdd vdd ortrim_trimdac
+xbuf53 vdd vss vss vdd vdd trim53 sky130_fd_sc_hd__buf_2
+xbuf43 vss vss vss vdd vdd trim43 sky130_fd_sc_hd__buf_2
+xbuf33 vss vss vss vdd vdd trim33 sky130_fd_sc_hd__buf_2
+xbuf23 vss vss vss vdd vdd trim23 sky130_fd_sc_hd__buf_2
+xbuf13 vss vss vss vdd vdd trim13 sky130_fd_sc_hd__buf_2
+xbuf03 vss vss vss vdd vdd trim03 sky130_fd_sc_hd__buf_2
+xbufh3 vss vss vss vdd vdd half3 sky130_fd_sc_hd__buf_2
+
 * loads
 cload1 out1 0 2p
 clatch1 out1 0 20f
@@ -61,7 +79,7 @@ iinj2 0 amp2 dc 0 ac 0
 * measurements
 .control
 set num_threads=1
-save v(out1) v(amp1) i(vinj1) v(out2) v(amp2) i(vinj2) v(vref)
+save v(out1) v(amp1) i(vinj1) v(out2) v(amp2) i(vinj2) v(vref) v(xtrimref3.sense) v(vref3)
 op
 let out_dc = v(out1)
 let error = 1000 * abs(v(out1) - v(vref))
@@ -74,6 +92,16 @@ echo "reset loop out at $&reset_dc V"
 ac dec 20 1k 1g
 let tv1 = -v(amp1) / v(out1)
 let tv2 = -v(amp2) / v(out2)
+
+* trimref loop
+let follower = v(xtrimref3.sense) / v(vref3)
+let loop3 = follower / (1 - follower)
+let gain3 = db(loop3)
+let phase3 = 180 + 180 / pi * cph(loop3)
+meas ac ugf_trimref when gain3 = 0
+meas ac pm_trimref_deg find phase3 at = ugf_trimref
+let ugf_trimref_mhz = ugf_trimref / 1e6
+echo "ugf_trimref_mhz = $&ugf_trimref_mhz"
 
 * current injection
 alter vinj1 acmag=0

@@ -9,7 +9,7 @@ cvref vref 0 10p
 
 * pixel and column line
 * The photodiode is held by a noiseless 1 TOhm, so pixel reset noise stays out of the figure.
-vpdsrc pdsrc 0 {vdd - 0.1}
+vpdsrc pdsrc 0 {vdd - 0.1} ac 1
 rpd pdsrc pd 1e12 noisy=0
 cpd pd 0 10f
 xpixel vdd vss pd prst_n sel col ortrim_pixel
@@ -21,12 +21,13 @@ xcbias vdd vss ibias ncrs ncas pcas pcrs ortrim_cbias
 xcolload col ncrs ncas vss ortrim_colload
 
 * amplifier with S_rst open
-* A noiseless 1 TOhm across Cf sets the operating point in place of the open switch.
+* A noiseless 1 TOhm across Cf sets the operating point in place of the open S_rst. The open
+* switches are left out, because their junction leakage through the 1 TOhm would move out by
+* hundreds of millivolts, and 10 fF stands in for them on sum.
 xota vdd vss vref sum out trimp trimn ncrs ncas pcas pcrs ortrim_ota
 xcaps col sum out ortrim_caps
 rbleed sum out 1e12 noisy=0
-xscal vdd vss vref sum sw_cal ortrim_switch
-cwsum sum vss 5f
+csum sum vss 10f
 
 * offset trim at mid code
 xtrimref vdd vss vref ncrs idac ortrim_trimref
@@ -42,7 +43,6 @@ vlow low 0 0
 vhigh high 0 {vdd}
 xbufsel high vss vss vdd vdd sel sky130_fd_sc_hd__buf_2
 xbufprst high vss vss vdd vdd prst_n sky130_fd_sc_hd__buf_2
-xbufcal low vss vss vdd vdd sw_cal sky130_fd_sc_hd__buf_2
 xbufclk low vss vss vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 xbufhalf low vss vss vdd vdd half sky130_fd_sc_hd__buf_2
 xbuf5 high vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2

@@ -21,7 +21,7 @@ cload out vss 2p
 * stimulus
 vrefsrc vrefsrc 0 1.2
 rref vrefsrc vref 200
-* Take each code bit from the code parameter; half stays low, so codes 31 and 32 straddle zero.
+* Start at code 0. Half stays low, so codes 31 and 32 straddle zero.
 vbit5 level5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 vbit4 level4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 vbit3 level3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
@@ -40,11 +40,14 @@ xbufh levelh vss vss vdd vdd half sky130_fd_sc_hd__buf_2
 * measurements
 .control
 set num_threads=1
-save v(out) v(vref) i(vtrim) @m.xiref.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(out) v(vref) v(vdd) i(vtrim) @m.xiref.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * measure the input-referred offset at each code
-* Keep each result in a variable, because every op after reset opens a new plot.
+* Step the bit sources with alter rather than alterparam and reset, because every reset loads the
+* model files again and doubles the run time. The mismatch sample is the same for every code.
 op
+let supply = v(vdd)
+set supply = $&supply
 let trimref = -i(vtrim) * 1e6
 set trimref_ua = $&trimref
 let iref = @m.xiref.xm5.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
@@ -52,12 +55,16 @@ set iref_ua = $&iref
 let offset = v(out) - v(vref)
 set offset0 = $&offset
 foreach value 31 32 63
-  alterparam code=$value
-  reset
+  foreach bit 0 1 2 3 4 5
+    let level = $supply * (floor($value / 2^$bit) - 2 * floor($value / 2^($bit + 1)))
+    alter vbit$bit dc = $&level
+  end
   op
   let offset = v(out) - v(vref)
   set offset$value = $&offset
 end
+
+* Keep each result in a variable, because every op opens a new plot.
 let offset0 = $offset0
 let offset31 = $offset31
 let offset32 = $offset32

@@ -62,9 +62,9 @@ C {lab_pin.sym} 880 60 0 0 {name=l34 lab=cascode}
 C {lab_pin.sym} 920 60 0 0 {name=l35 lab=vss}
 T {weak diode puts the cascode gate a Vdsat above M2} 940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -120 0 0 {name=Cs model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -150 0 0 {name=l36 lab=vdd}
-C {lab_pin.sym} 1200 -90 0 0 {name=l37 lab=start}
-T {keeps start near vdd through a ramp of any length} 1220 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 -150 0 0 {name=l36 lab=start}
+C {lab_pin.sym} 1200 -90 0 0 {name=l37 lab=vdd}
+T {keeps start near vdd through a ramp of any length, bottom plate on vdd} 1220 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=Mi L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l38 lab=start}
 C {lab_pin.sym} 1220 90 0 0 {name=l39 lab=vss}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1520 90 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1480 60 0 0 {name=l44 lab=start}
 C {lab_pin.sym} 1520 60 0 0 {name=l45 lab=vss}
 T {weak pull, limits the overshoot at start} 1540 40 0 0 0.2 0.2 {}
-T {No static current once up: Mi holds start at vss and Ms is off.} 1200 -220 0 0 0.2 0.2 {}
+T {Once the reference is up, Mi holds start at vss and Ms is off, so the start-up draws no current.} 1200 -220 0 0 0.2 0.2 {}
 C {capa.sym} -200 200 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -200 170 0 0 {name=l46 lab=nbias}
 C {lab_pin.sym} -200 230 0 0 {name=l47 lab=vss}
@@ -86,3 +86,7 @@ C {capa.sym} -200 -120 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic
 C {lab_pin.sym} -200 -150 0 0 {name=l48 lab=pbias}
 C {lab_pin.sym} -200 -90 0 0 {name=l49 lab=vss}
 T {wire load} -180 -140 0 0 0.2 0.2 {}
+C {capa.sym} 600 60 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 30 0 0 {name=l50 lab=iout}
+C {lab_pin.sym} 600 90 0 0 {name=l51 lab=vss}
+T {wire load, route to the bias network} 620 40 0 0 0.2 0.2 {}

@@ -61,7 +61,7 @@ set switch_length 0.5
 set diode_units 13
 note -300 -700 "Sinks W=2 L=16 (32 um2) for about 1 % unit sigma, so DNL stays inside 0.5 LSB"
 note -300 -670 "Switches W=0.5 L=0.5 run saturated and cascode their sink"
-note -300 -640 "Diode is 13 sink copies, so a unit carries idac/13 and the LSB sits near 0.39 mV"
+note -300 -640 "Diode is 13 sink copies, so a unit carries idac/13"
 
 # place bias diode
 for {set i 0} {$i < $diode_units} {incr i} {

@@ -65,7 +65,7 @@ foreach port {vdd vss vref ncrs idac} {
 
 # set the resistor unit
 set segment_length 9.5
-set string_segments 60
+set string_segments 57
 set zero_segments 3
 
 # place amplifier
@@ -76,8 +76,13 @@ fet pfet_01v8_lvt Ml1 0 0 mirror mirror vdd vdd 1 2 1 "small gate area keeps the
 fet pfet_01v8_lvt Ml2 300 0 drive mirror vdd vdd 1 2 1 "matches Ml1"
 
 # place pass device and idac mirror
-fet pfet_01v8_lvt Mp 600 0 sense drive vdd vdd 8 8 4 "L=8u for ro, four fingers against the single finger of Mo"
-fet pfet_01v8_lvt Mo 900 0 idac drive vdd vdd 2 8 1 "one quarter of Mp"
+fet pfet_01v8_lvt Mp 600 0 sense drive vdd vdd 16 8 8 "L=8u for ro, W=16 so that Mo mismatch stays near 2 %"
+fet pfet_01v8_lvt Mo 900 0 idac drive vdd vdd 4 8 2 "one quarter of Mp"
+
+# place start-up charger of the DAC gate line
+fet pfet_01v8_lvt Mku 900 300 kick drive vdd vdd 0.42 8 1 "about 55 nA, a third of what Mks sinks at the final level, so the charger lets go just below it"
+fet nfet_01v8 Mks 1000 500 kick idac vss vss 8 16 1 "four DAC unit sinks wide, senses the gate line"
+fet nfet_01v8 Mk 1100 300 vdd kick idac vss 1 0.5 1 "charges the 8 pF gate line at power-up, which idac alone takes 8 us to do"
 
 # place compensation
 emit "C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=Cc model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}"
@@ -100,7 +105,7 @@ for {set i 0} {$i < $string_segments} {incr i} {
     segment R$i [expr {1200 + ($i % 20) * 80}] [expr {($i / 20) * 150}] $previous $next
     set previous $next
 }
-note 1200 -80 "Sixty segments of the reference resistor unit carry vref, so Iu/gm is set by vref alone"
+note 1200 -80 "57 segments of the reference resistor unit carry vref, so Iu/gm is set by vref alone"
 
 # add wire loads
 wire_load Cws 600 300 sense 5f

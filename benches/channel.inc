@@ -13,7 +13,8 @@ cvref vref 0 10p
 * pixel, photodiode and column line
 xpixel vdd vss pd prst_n sel col ortrim_pixel
 cpd pd 0 10f
-iphoto pd 0 pulse(0 1.7n 16.5u 20n 20n 1u 100u)
+.param photo=1.7n
+iphoto pd 0 pulse(0 {photo} 16.5u 20n 20n 1u 100u)
 ccol col 0 1p
 
 * device under test

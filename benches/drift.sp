@@ -1,47 +1,88 @@
-Ortrim offset drift, calibrated at the corner and read at 125 C
+Ortrim offset drift, trimmed at the corner and read at 125 C
 
-.include $ROOT/benches/channel.inc
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* bias
+xiref vdd vss iin ortrim_iref
+xcbias vdd vss iin ncrs ncas pcas pcrs ortrim_cbias
+
+* device under test
+xtrimref vdd vss vref ncrs idac ortrim_trimref
+xtrimdac vdd vss idac trim5 trim4 trim3 trim2 trim1 trim0 half trimp trimn ortrim_trimdac
+xota vdd vss vref sum out trimp trimn ncrs ncas pcas pcrs ortrim_ota
+xsrst vdd vss sum out high ortrim_switch
+xcaps vss sum out ortrim_caps
+
+* loads
+cload out vss 2p
+
+* stimulus
+vrefsrc vrefsrc 0 1.2
+rref vrefsrc vref 200
+vhigh high 0 {vdd}
+vbit5 level5 0 0
+vbit4 level4 0 0
+vbit3 level3 0 0
+vbit2 level2 0 0
+vbit1 level1 0 0
+vbit0 level0 0 0
+vhalf levelh 0 {vdd}
+xbuf5 level5 vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2
+xbuf4 level4 vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xbuf3 level3 vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xbuf2 level2 vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xbuf1 level1 vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xbuf0 level0 vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xbufh levelh vss vss vdd vdd half sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(out) v(vref) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(out) v(vref) v(vdd)
 
-* calibrate at the corner
-tran 5n 19.5u 0 25n
-meas tran out_cold find v(out) at=19.45u
-meas tran vref_cold find v(vref) at=19.45u
-meas tran b5 find v(trim5) at=19.4u
-meas tran b4 find v(trim4) at=19.4u
-meas tran b3 find v(trim3) at=19.4u
-meas tran b2 find v(trim2) at=19.4u
-meas tran b1 find v(trim1) at=19.4u
-meas tran b0 find v(trim0) at=19.4u
-let offset_cold_mv = (out_cold - vref_cold) * 1e3
-let code = (b5 gt 0.9)*32 + (b4 gt 0.9)*16 + (b3 gt 0.9)*8 + (b2 gt 0.9)*4 + (b1 gt 0.9)*2 + (b0 gt 0.9)
-print code offset_cold_mv
+* search the code at the corner with the half-LSB cell on
+* The search runs here at DC, in the order and polarity of the trim search, because ngspice's
+* d_cosim can't start a second transient at the other temperature.
+op
+let supply = v(vdd)
+set supply = $&supply
+set code = 0
+foreach bit 5 4 3 2 1 0
+  let trial = $code + 2^$bit
+  foreach place 0 1 2 3 4 5
+    let level = $supply * (floor(trial / 2^$place) - 2 * floor(trial / 2^($place + 1)))
+    alter vbit$place dc = $&level
+  end
+  op
+  let offset = v(out) - v(vref)
+  if offset lt 0
+    let kept = $code + 2^$bit
+    set code = $&kept
+  end
+end
 
-* hold that code and read at 125 C
-let h5 = b5 gt 0.9
-let h4 = b4 gt 0.9
-let h3 = b3 gt 0.9
-let h2 = b2 gt 0.9
-let h1 = b1 gt 0.9
-let h0 = b0 gt 0.9
-alterparam force=1
-alterparam bit5=$&h5
-alterparam bit4=$&h4
-alterparam bit3=$&h3
-alterparam bit2=$&h2
-alterparam bit1=$&h1
-alterparam bit0=$&h0
-reset
+* restore the code that was kept and turn the half-LSB cell off
+let final = $code
+foreach place 0 1 2 3 4 5
+  let level = $supply * (floor(final / 2^$place) - 2 * floor(final / 2^($place + 1)))
+  alter vbit$place dc = $&level
+end
+alter vhalf dc = 0
+op
+let offset = (v(out) - v(vref)) * 1e3
+set offset_trimmed = $&offset
+
+* read the same code at 125 C
 option temp=125
-tran 5n 19.5u 0 25n
-meas tran out_hot find v(out) at=19.45u
-meas tran vref_hot find v(vref) at=19.45u
-meas tran c5 find v(trim5) at=19.4u
-let offset_hot_mv = (out_hot - vref_hot) * 1e3
-let drift_mv = abs(offset_hot_mv - offset_cold_mv)
-print offset_hot_mv drift_mv
+op
+let offset_hot_mv = (v(out) - v(vref)) * 1e3
+
+* measurements
+let code = $code
+let offset_trimmed_mv = $offset_trimmed
+let drift_mv = abs(offset_hot_mv - offset_trimmed_mv)
+print code offset_trimmed_mv offset_hot_mv drift_mv
 .endc
+
 .end

@@ -13,7 +13,7 @@ xcbias vdd vss iin ncrs ncas pcas pcrs ortrim_cbias
 * device under test
 xtrimref vddtrim vss vref ncrs idac ortrim_trimref
 xtrimdac vdd vss idac trim5 trim4 trim3 trim2 trim1 trim0 half trimp trimn ortrim_trimdac
-xota vdd vss vref out out trimp trimn ncrs ncas pcas pcrs ortrim_ota
+xota vdd vss shifted out out trimp trimn ncrs ncas pcas pcrs ortrim_ota
 
 * loads
 cload out vss 2p
@@ -21,6 +21,9 @@ cload out vss 2p
 * stimulus
 vrefsrc vrefsrc 0 1.2
 rref vrefsrc vref 200
+* A known input offset can be added, to check that it moves the mean and leaves sigma alone.
+.param added_offset=0
+vadded shifted vref {added_offset}
 * Start at code 0. Half stays low, so codes 31 and 32 straddle zero.
 vbit5 level5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 vbit4 level4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}

@@ -6,4 +6,4 @@ The fix was a 1 pF capacitor, a smaller mirror load (W = 1 um, L = 2 um), a tail
 
 The loop is measured as a unity follower, T = H / (1 - H) with H from vref to the sense node. A Tian break at the amplifier input (Ma gate) in a copy of the cell agrees within 0.5 degree. A break at the pass-device gate does not work, because the Miller capacitor closes a second loop around it, and it reported a 4 MHz crossover.
 
-The follower slews at about 0.1 V/us with this tail, so after a 1 us supply ramp idac settles to 1 % in 0.2 us at ff, 125 C and in 5.3 us at ss, -40 C. That affects only the scale of the trim step. The first decision of the search (code 32 with the half cell on) compares against an almost balanced DAC, so a scale error there moves its threshold very little, and the later bits come after the current has settled.
+The follower slews at about 0.1 V/us with this tail. The DAC's gate line behind idac was far slower still, which the note on the DAC gate line after power-up describes with its fix.

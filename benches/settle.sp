@@ -11,8 +11,9 @@ rvref vrefsrc vref 200
 cvref vref 0 10p
 
 * column stand-in
-* The column steps up by 0.2 V, as at a pixel reset, and back down.
-vcolsrc colsrc 0 pwl(0 0.75 5.5u 0.75 5.52u 0.95 8.5u 0.95 8.52u 0.75)
+* The column steps up by 0.2 V, as at a pixel reset, and back down,
+* then by 2.5 mV, a 10 mV step of out whose overshoot is compared with the phase margin.
+vcolsrc colsrc 0 pwl(0 0.75 5.5u 0.75 5.52u 0.95 8.5u 0.95 8.52u 0.75 12u 0.75 12.02u 0.7525)
 rcol colsrc col 10k
 ccol col 0 1p
 
@@ -39,7 +40,7 @@ rcmp cmp_q 0 1meg
 .control
 set num_threads=1
 save v(out)
-tran 2n 11.5u 0 5n
+tran 2n 14u 0 5n
 
 * measurements
 meas tran out_low find v(out) at=8.45u
@@ -53,5 +54,11 @@ let settle_up_us = (t_up - 8.5u) * 1e6
 let settle_us = max(settle_down_us, settle_up_us)
 let step_v = out_high - out_low
 print settle_down_us settle_up_us settle_us step_v
+meas tran out_before find v(out) at=11.95u
+meas tran out_after find v(out) at=13.95u
+meas tran out_min min v(out) from=12u to=13.95u
+let small_step_mv = (out_before - out_after) * 1e3
+let overshoot_pct = (out_after - out_min) / (out_before - out_after) * 100
+print small_step_mv overshoot_pct
 .endc
 .end

@@ -22,7 +22,38 @@ Ortrim is the column readout channel of an automotive camera sensor on SKY130. A
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/ortrim.toml` on commit 2b2a47a, 2026-12-25 12:14 to 12:23 UTC (542 s on 8 cores), copied from its spec/table.md. Every figure comes from the schematic: nothing is drawn or extracted yet. Corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, with 30 mismatch samples (seed fixed by the sign-off) where a row takes them. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The run ended SIGNOFF OPEN: the rows marked not measured belong to parts not built yet, and they and the missed stretch row are on the pending list.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Input-referred offset after calibration, worst of the mismatch run | at most 1 | 0.6953 | mV | ff_125C_1v98 sample 15 | met on the schematic |
+| Calibration done after enable | at most 20 | 16.754 | us | ss_n40C_1v62 sample 1 | met on the schematic |
+| 0.8 V output step into 2 pF, to within 1 mV, slower edge | at most 1.5 | 0.56198 | us | ss_125C_1v62 | met on the schematic |
+| OTA open-loop DC gain, least over the 0.8 V output range | at least 66 | 75.817 | dB | ss_125C_1v62 | met on the schematic |
+| Phase margin of the gain-of-4 loop | at least 55 | 90.269 | deg | ss_n40C_1v62 | met on the schematic |
+| Reference current change from 1.62 V to 1.98 V | at most 2 | 1.1912 | % | ss_n40C_1v62 | met on the schematic |
+| Reference within 2% of its final current after the supply ramp ends | at most 10 | 0.3075 | us | ss_n40C_1v62 tramp=1e-06 | met on the schematic |
+| Channel power with its bias | at most 380 | 152.98 | uW | tt_027C_1v80 | met on the schematic |
+| Signed untrimmed offset over the trim half range; mean plus and minus three sigma within 0.75 covers four sigma and the mean | at least -0.75, at most 0.75 | -0.6063 |  | ff_125C_1v98, 3sigma of 30 samples | met on the schematic |
+| Whole channel, pixel to output, at typical | at least 3.96, at most 4.04 | 3.9986 |  | tt_027C_1v80 | met on the schematic |
+| Whole channel, pixel to output | at least 3.96, at most 4.04 | 4.0112 |  | ff_125C_1v98 | met on the schematic |
+| Model against transistors, settled output after a 0.15 V input step | at most 2 | - | mV | - | not measured |
+| Self-checking bench of the trim search around the model | at most 0 | - |  | - | not measured |
+| Output bits unknown after reset, in Icarus | at most 0 | - |  | - | not measured |
+| Trim search after OpenROAD, worst setup slack at the slow and fast corners, 5% derate | at least 0 | - | ns | - | not measured |
+| Trim search after OpenROAD, worst hold slack at the slow and fast corners, 5% derate | at least 0 | - | ns | - | not measured |
+| Trim search after OpenROAD, routing and antenna violations | at most 0 | - |  | - | not measured |
+| Output noise of gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded, estimated from .noise | at most 500 | 2085.2 | uV | ff_125C_1v98 | missed on the schematic (stretch) |
+| Offset change, calibrated at 27 C and run at 125 C, worst of the mismatch run | at most 2 | 1.053 | mV | tt_027C_1v80 sample 10 | met on the schematic (stretch) |
+| out within 20 mV of vref with S_rst open, so the phase margin is that of a working amplifier | at most 20 | 2.0691 | mV | ff_125C_1v98 | met on the schematic |
+| out within 20 mV of vref in the noise bench | at most 20 | 1.8155 | mV | ff_125C_1v98 | met on the schematic |
+| Least vds - vdsat of the output stack's sources and cascodes at 0.40 V and 1.26 V | at least 50 | 53.46 | mV | ff_125C_1v98 | met on the schematic |
+| Change of out over the last 50 ns of each reset phase of the search | at most 5 | 0.165 | mV | tt_027C_1v80 | met on the schematic |
+| Phase margin of the unity-gain reset loop | at least 55 | 73.332 | deg | ff_125C_1v98 | met on the schematic |
+| Phase margin of the trim reference's own loop | at least 55 | 75.086 | deg | ff_125C_1v98 | met on the schematic |
+| Move of out for 0.2 mV at the OTA input in one 1.8 us integrate phase of the search, gm*T/C of 100 or more | at least 20 | 23.779 | mV | ss_n40C_1v62 | met on the schematic |
+
+One channel run (power-up, calibration and a read, 21.6 us) takes 24.6 s at tt_027C_1v80 and 24.7 s at ss_n40C_1v62 when run alone with one thread (runs by hand on the sign-off's deck, 2026-12-25). The project's design review gives the runs behind each case.
 
 ## Using the channel
 
@@ -70,7 +101,19 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem with the sky13
 | xschem/ | leaf cells as xschem schematics; ortrim_trimdac and ortrim_trimref are written by the Tcl scripts beside them |
 | spice/ | ortrim_afe, hand-written SPICE above the leaf cells |
 | rtl/ | the trim search and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one for each analysis |
+| benches/ | ngspice testbenches, one for each analysis (below) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests |
 | doc/ | design review and design notes |
+
+| Bench | Circuit | Prints |
+|---|---|---|
+| channel | 1 us supply ramp, pixel, column, ortrim_afe and the trim search in d_cosim; calibrates from cal_en at the ramp's end, then reads a pixel | cal_us, code, offset_mv (the larger of out with S_rst closed and a quarter of out after it opens), gain, power_uw, kick_mv, reset_residue_mv |
+| settle | ortrim_afe driven through 10 kOhm and 1 pF of column, 0.8 V steps down and up, then a 10 mV step | settle_us, overshoot_pct |
+| gain | OTA with its bias, output servoed to nine levels from 0.40 V to 1.20 V and to 1.26 V | gain_min_db, gain_cal_db, margin_min_mv, gm_us |
+| loop | gain-of-4 and unity-gain loops with 1 TOhm across Cf, and the trim reference's loop | pm_deg, pm_reset_deg, pm_trimref_deg, ugf_mhz, out_dc |
+| iref | ortrim_iref into ortrim_cbias, ramps of 1 us and 1 ms, then 1.62 V to 1.98 V | startup_us, change_pct |
+| trim | OTA, DAC, trim reference and bias at codes 0, 31, 32 and 63 | offset_to_range (signed), lsb_mv, range_mv |
+| integrate | OTA, capacitors, switches and DAC through one reset and integrate phase of the search, with and without 0.2 mV at the input | step_mv, integration_gain |
+| noise | pixel follower, column and ortrim_afe amplifying, .noise from 1 Hz to 10 MHz (an estimate) | out_uv |
+| drift | DC search for the code at the corner, the same code read at 125 C | drift_mv |

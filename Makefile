@@ -6,11 +6,13 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/ortrim_cal.sv rtl/ortrim_cal_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CORNER ?= tt_027C_1v80
 
-.PHONY: all netlists rtl sim test clean
+.PHONY: all netlists rtl layout sim test clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +21,15 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $<, see $(@D)/$*.log"; exit 1; }
+
+# draw a cell with the kit's device generators; Magic runs in build/layout
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no layout for $<, see $(@D)/$*.log"; exit 1; }
 
 rtl: build/ortrim_cal_cosim.vvp
 

@@ -35,6 +35,19 @@ rcolumn2 colsrc col2 10k
 ccolumn2 col2 0 1p
 xcolload2 col2 ncrs2 ncas2 vss ortrim_colload
 
+* offset trim at code 32 for both amplifier loops
+xtrimref1 vdd vss vref ncrs1 idac1 ortrim_trimref
+xtrimdac1 vdd vss idac1 trim5 trim4 trim3 trim2 trim1 trim0 half trimp1 trimn1 ortrim_trimdac
+xtrimref2 vdd vss vref ncrs2 idac2 ortrim_trimref
+xtrimdac2 vdd vss idac2 trim5 trim4 trim3 trim2 trim1 trim0 half trimp2 trimn2 ortrim_trimdac
+xbuf5 vdd vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2
+xbuf4 vss vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xbuf3 vss vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xbuf2 vss vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xbuf1 vss vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xbuf0 vss vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xbufh vss vss vss vdd vdd half sky130_fd_sc_hd__buf_2
+
 * trimref loop
 * The amplifier drives its own pass device, so vref to sense is a unity follower and the loop gain is
 * T = H / (1 - H) with H = v(sense) / v(vref3). A Tian break at the amplifier input agrees within 0.5 degree.
@@ -58,14 +71,6 @@ cload1 out1 0 2p
 clatch1 out1 0 20f
 cload2 out2 0 2p
 clatch2 out2 0 20f
-ctrimp1 trimp1 0 100f
-ctrimn1 trimn1 0 100f
-itrimp1 trimp1 0 1u
-itrimn1 trimn1 0 1u
-ctrimp2 trimp2 0 100f
-ctrimn2 trimn2 0 100f
-itrimp2 trimp2 0 1u
-itrimn2 trimn2 0 1u
 
 * loop breaks, voltage and current injection
 vinj1 out1 amp1 dc 0 ac 1

@@ -35,7 +35,30 @@ proc run_bench {name sources} {
     incr failed $bad
 }
 
+# run one Tcl test script and count its results
+proc run_script {name path} {
+    global passed failed
+    puts "test $name: running"
+    if {[catch {exec tclsh $path 2>@1} output]} {
+        puts $output
+        if {![regexp -line {^(\d+) passed, (\d+) failed$} $output -> good bad]} {
+            puts "FAIL: $name stopped with an error"
+            incr failed
+            return
+        }
+    }
+    puts $output
+    if {![regexp -line {^(\d+) passed, (\d+) failed$} $output -> good bad]} {
+        puts "FAIL: $name printed no summary line"
+        incr failed
+        return
+    }
+    incr passed $good
+    incr failed $bad
+}
+
 run_bench ortrim_cal_tb {rtl/ortrim_cal.sv tests/ortrim_cal_tb.sv}
+run_script booster_test tests/booster_test.tcl
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

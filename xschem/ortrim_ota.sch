@@ -33,67 +33,54 @@ C {lab_pin.sym} 480 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 520 200 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 520 230 0 0 {name=l12 lab=tail}
 T {matches Minp} 540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=Mpsp L=1 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=Mpsp L=1 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 -230 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 730 -200 0 0 {name=l14 lab=pcrs}
 C {lab_pin.sym} 770 -200 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 770 -170 0 0 {name=l16 lab=trimp}
 T {W=160 for Vdsat 0.11 V at ss 125 C and 0.13 V fast and hot} 790 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=Mpsn L=1 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=Mpsn L=1 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1080 -200 0 0 {name=l18 lab=pcrs}
 C {lab_pin.sym} 1120 -200 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1120 -170 0 0 {name=l20 lab=trimn}
 T {matches Mpsp} 1140 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 0 0 0 {name=Mpcp L=1 W=90 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 0 0 0 {name=Mpcp L=1 W=135 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 -30 0 0 {name=l21 lab=trimp}
 C {lab_pin.sym} 730 0 0 0 {name=l22 lab=pcas}
 C {lab_pin.sym} 770 0 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 770 30 0 0 {name=l24 lab=left}
 T {W=90 for Vdsat 0.11 V at ss 125 C; L=1 keeps the folding pole high} 790 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=Mpcn L=1 W=90 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=Mpcn L=1 W=135 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l25 lab=trimn}
 C {lab_pin.sym} 1080 0 0 0 {name=l26 lab=pgate}
 C {lab_pin.sym} 1120 0 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1120 30 0 0 {name=l28 lab=out}
 T {matches Mpcp; its gate is boosted} 1140 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=Mncp L=1 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=Mncp L=1 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 170 0 0 {name=l29 lab=left}
 C {lab_pin.sym} 730 200 0 0 {name=l30 lab=ncas}
 C {lab_pin.sym} 770 200 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 770 230 0 0 {name=l32 lab=sinkp}
 T {three copies of the column load cascode, Vdsat 0.11 V hot} 790 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=Mncn L=1 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=Mncn L=1 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 1080 200 0 0 {name=l34 lab=ngate}
 C {lab_pin.sym} 1120 200 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1120 230 0 0 {name=l36 lab=sinkn}
 T {matches Mncp; its gate is boosted} 1140 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 400 0 0 {name=Mnsp L=2 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 400 0 0 {name=Mnsp L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 370 0 0 {name=l37 lab=sinkp}
 C {lab_pin.sym} 730 400 0 0 {name=l38 lab=left}
 C {lab_pin.sym} 770 400 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 770 430 0 0 {name=l40 lab=vss}
 T {L=2 for ro; the 0.40 V bottom leaves room for it} 790 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=Mnsn L=2 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=Mnsn L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 370 0 0 {name=l41 lab=sinkn}
 C {lab_pin.sym} 1080 400 0 0 {name=l42 lab=left}
 C {lab_pin.sym} 1120 400 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1120 430 0 0 {name=l44 lab=vss}
 T {matches Mnsp} 1140 410 0 0 0.2 0.2 {}
-C {capa.sym} 1400 -100 0 0 {name=Cwtrimp m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 -130 0 0 {name=l45 lab=trimp}
-C {lab_pin.sym} 1400 -70 0 0 {name=l46 lab=vss}
-C {capa.sym} 1500 -100 0 0 {name=Cwtrimn m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 -130 0 0 {name=l47 lab=trimn}
-C {lab_pin.sym} 1500 -70 0 0 {name=l48 lab=vss}
-C {capa.sym} 1600 -100 0 0 {name=Cwleft m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 -130 0 0 {name=l49 lab=left}
-C {lab_pin.sym} 1600 -70 0 0 {name=l50 lab=vss}
-C {capa.sym} 1700 -100 0 0 {name=Cwtail m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1700 -130 0 0 {name=l51 lab=tail}
-C {lab_pin.sym} 1700 -70 0 0 {name=l52 lab=vss}
-T {wire loads, routes to the trim DAC and across the mirror} 1400 -180 0 0 0.2 0.2 {}
 T {Boosters hold trimn at trimp and sinkn at sinkp, which lifts the output resistance where the stack has only 0.36 V.} 1900 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=Mbpa L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 170 0 0 {name=l101 lab=bpa}
@@ -137,13 +124,13 @@ C {lab_pin.sym} 2730 400 0 0 {name=l126 lab=sinkn}
 C {lab_pin.sym} 2770 400 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 2770 430 0 0 {name=l128 lab=vss}
 T {matches Mlsp} 2790 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=Mlspbias L=1 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=Mlspbias L=1 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 170 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 2480 200 0 0 {name=l130 lab=pcrs}
 C {lab_pin.sym} 2520 200 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 2520 230 0 0 {name=l132 lab=lsp}
 T {one tenth of the pcrs diode, 0.5 uA} 2540 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2750 200 0 0 {name=Mlsnbias L=1 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2750 200 0 0 {name=Mlsnbias L=1 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2770 170 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 2730 200 0 0 {name=l134 lab=pcrs}
 C {lab_pin.sym} 2770 200 0 0 {name=l135 lab=vdd}
@@ -179,9 +166,3 @@ C {lab_pin.sym} 3205 400 0 0 {name=l154 lab=ncrs}
 C {lab_pin.sym} 3245 400 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 3245 430 0 0 {name=l156 lab=vss}
 T {one fifth of the ncrs diode, 1 uA} 3265 410 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -100 0 0 {name=Cwpgate m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 -130 0 0 {name=l157 lab=pgate}
-C {lab_pin.sym} 1800 -70 0 0 {name=l158 lab=vss}
-C {capa.sym} 1900 -100 0 0 {name=Cwngate m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1900 -130 0 0 {name=l159 lab=ngate}
-C {lab_pin.sym} 1900 -70 0 0 {name=l160 lab=vss}

@@ -45,7 +45,7 @@ C {lab_pin.sym} 520 170 0 0 {name=l20 lab=ncas}
 C {lab_pin.sym} 480 200 0 0 {name=l22 lab=ncas}
 C {lab_pin.sym} 520 200 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 520 230 0 0 {name=l24 lab=vss}
-T {W=0.9 sets the sinks at Vdsat plus about 70 mV, leaving the cascode its own 50 mV at 0.40 V} 540 210 0 0 0.2 0.2 {}
+T {W=1.1 balances the sink and cascode margins at 0.40 V over the corners and crossings} 540 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=Mnpcas L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 170 0 0 {name=l25 lab=pcas}
 C {lab_pin.sym} 730 200 0 0 {name=l26 lab=ncrs}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 770 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 730 0 0 0 {name=l30 lab=pcas}
 C {lab_pin.sym} 770 0 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 770 30 0 0 {name=l32 lab=pcas}
-T {W=3.8 splits the 0.36 V above 1.26 V evenly between the PMOS source and its cascode when hot} 790 10 0 0 0.2 0.2 {}
+T {W=5 splits the 0.36 V above 1.26 V evenly between the PMOS source and its cascode when hot} 790 10 0 0 0.2 0.2 {}
 C {capa.sym} 1000 -100 0 0 {name=Cwncrs m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1000 -130 0 0 {name=l33 lab=ncrs}
 C {lab_pin.sym} 1000 -70 0 0 {name=l34 lab=vss}

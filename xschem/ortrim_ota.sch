@@ -38,7 +38,7 @@ C {lab_pin.sym} 770 -230 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 730 -200 0 0 {name=l14 lab=pcrs}
 C {lab_pin.sym} 770 -200 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 770 -170 0 0 {name=l16 lab=trimp}
-T {W=160 for Vdsat 0.11 V at ss 125 C and 0.13 V fast and hot} 790 -190 0 0 0.2 0.2 {}
+T {W=240 keeps 50 mV above Vdsat at 1.62 V when fast and hot} 790 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=Mpsn L=1 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1080 -200 0 0 {name=l18 lab=pcrs}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 770 -30 0 0 {name=l21 lab=trimp}
 C {lab_pin.sym} 730 0 0 0 {name=l22 lab=pcas}
 C {lab_pin.sym} 770 0 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 770 30 0 0 {name=l24 lab=left}
-T {W=90 for Vdsat 0.11 V at ss 125 C; L=1 keeps the folding pole high} 790 10 0 0 0.2 0.2 {}
+T {W=135 shares the 0.36 V above 1.26 V with the source; L=1 keeps the folding pole high} 790 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=Mpcn L=1 W=135 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l25 lab=trimn}
 C {lab_pin.sym} 1080 0 0 0 {name=l26 lab=pgate}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 770 170 0 0 {name=l29 lab=left}
 C {lab_pin.sym} 730 200 0 0 {name=l30 lab=ncas}
 C {lab_pin.sym} 770 200 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 770 230 0 0 {name=l32 lab=sinkp}
-T {three copies of the column load cascode, Vdsat 0.11 V hot} 790 210 0 0 0.2 0.2 {}
+T {W=30 for 50 mV of margin at 0.40 V, slow and hot with low-resistance poly} 790 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=Mncn L=1 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 1080 200 0 0 {name=l34 lab=ngate}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 770 370 0 0 {name=l37 lab=sinkp}
 C {lab_pin.sym} 730 400 0 0 {name=l38 lab=left}
 C {lab_pin.sym} 770 400 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 770 430 0 0 {name=l40 lab=vss}
-T {L=2 for ro; the 0.40 V bottom leaves room for it} 790 410 0 0 0.2 0.2 {}
+T {L=2 for ro; W=40 leaves room for it at 0.40 V} 790 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=Mnsn L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 370 0 0 {name=l41 lab=sinkn}
 C {lab_pin.sym} 1080 400 0 0 {name=l42 lab=left}

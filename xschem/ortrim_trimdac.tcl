@@ -35,12 +35,6 @@ proc fet {model name x y drain gate source bulk width length} {
     label [expr {$x + 20}] $y $bulk
 }
 
-proc wire_load {name x y net value} {
-    emit "C {capa.sym} $x $y 0 0 {name=$name m=1 value=$value footprint=1206 device=\"ceramic capacitor\"}"
-    label $x [expr {$y - 30}] $net
-    label $x [expr {$y + 30}] vss
-}
-
 # write header and ports
 emit "v {xschem version=3.4.5 file_version=1.2}"
 foreach section {G K V S E} { emit "$section {}" }
@@ -64,8 +58,11 @@ note -300 -670 "Switches W=0.5 L=0.5 run saturated and cascode their sink"
 note -300 -640 "Diode is 13 sink copies, so a unit carries idac/13"
 
 # place bias diode
+# Each diode unit is a drawn unit cell, so its two switches are kept, held off across idac.
 for {set i 0} {$i < $diode_units} {incr i} {
     fet nfet_01v8 Md$i [expr {$i * 150}] -400 idac idac vss vss $sink_width $sink_length
+    fet nfet_01v8 Mdp$i [expr {$i * 150}] -550 idac vss idac vss $switch_width $switch_length
+    fet nfet_01v8 Mdn$i [expr {$i * 150 + 60}] -550 idac vss idac vss $switch_width $switch_length
 }
 
 # place one complement inverter a bit
@@ -97,12 +94,6 @@ fet nfet_01v8 Mph 0 $y vdd half_b unit_half vss $switch_width $switch_length
 fet nfet_01v8 Mnh 120 $y trimn half unit_half vss $switch_width $switch_length
 fet nfet_01v8 Muh 0 [expr {$y + 150}] unit_half idac vss vss $sink_width $sink_length
 note 200 [expr {$y - 40}] "Half cell sinks from trimn when half is high and from vdd otherwise"
-
-# add wire loads
-wire_load Cwp 4900 200 trimp 10f
-wire_load Cwn 5000 200 trimn 10f
-wire_load Cwd 5100 200 idac 5f
-note 4900 120 "wire loads across the unit array"
 
 set file [open $output w]
 puts $file [join $lines \n]

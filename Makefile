@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CORNER ?= tt_027C_1v80
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout sim test clean
+.PHONY: all netlists rtl layout pictures sim test clean
 
 all: netlists rtl layout
 
@@ -30,6 +31,10 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no layout for $<, see $(@D)/$*.log"; exit 1; }
+
+# draw the layouts for the documents; CI does not redraw them
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
 rtl: build/ortrim_cal_cosim.vvp
 

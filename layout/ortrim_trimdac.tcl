@@ -2,18 +2,22 @@
 
 # grid and rows
 set cell_width 19.0
-set cell_height 14.6
+set cell_height 10.8
 set core 9
 set grid [expr {$core + 2}]
 set track_base 5.1
 set track_pitch 0.5
 set track_width 0.28
-set tracks {vss idac trimp trimn vdd half half_b trim0 trim0_b trim1 trim1_b trim2 trim2_b trim3 trim3_b trim4 trim4_b trim5 trim5_b}
-set track_top [expr {$track_base + ([llength $tracks] - 1) * $track_pitch + $track_width}]
+set row_tracks 11
+set unit_stub_top [expr {$track_base + ($row_tracks - 1) * $track_pitch + $track_width + 0.1}]
+set spines {vss idac vdd half half_b trim0 trim0_b trim1 trim1_b trim2 trim2_b trim3 trim3_b trim4 trim4_b trim5 trim5_b}
+set inverter_tracks [concat vss vdd [lrange $spines 3 end]]
+set inverter_stub_top [expr {$track_base + ([llength $inverter_tracks] - 1) * $track_pitch + $track_width + 0.1}]
 set inverter_width 3.8
 set inverter_row -16.0
 set spine_east -2.0
 set spine_pitch 0.8
+set bus_width 0.4
 
 # start each cell empty
 # Magic would otherwise read a .mag left in the folder by an earlier run and draw over it.
@@ -27,20 +31,10 @@ proc um {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
-}
-
-proc track_y {net} {
-    set index [lsearch -exact $::tracks $net]
-    if {$index < 0} { error "no track $net" }
-    return [expr {$::track_base + $index * $::track_pitch + $::track_width / 2.0}]
-}
-
-# via1 from a stub at x onto a track in the row at y0
-proc tap_track {x y0 net} {
-    set y [expr {$y0 + [track_y $net]}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # generate a kit device in its own cell and centre it at x y
@@ -62,41 +56,46 @@ proc tap_rail {x1 x2 y0 {contacts 1}} {
     }
 }
 
-# stub x positions in the unit cell
-set stub_x [dict create drain 1.45 pdrain 2.15 pgate 3.0 ngate 4.6 ndrain 5.45 gate 12.15]
+# terminal positions in the unit cell
+# The steering switches sit at opposite ends, so that mirrored neighbours share
+# a trimp branch on one column edge and a trimn branch on the other.
+set sink_x 9.5
+set sink_y 2.0
+set switch_y 4.2
+set pswitch_x 0.96
+set nswitch_x [expr {$cell_width - $pswitch_x}]
+set drain_pad_y 4.045
+set join_y 3.48
+set stub_x [dict create pgate 0.96 ngate 18.04 gate 12.15 pdrain 0.35 ndrain 18.65 drain 6.0]
+set pad_x [dict create pdrain 0.565 ndrain 18.435]
 
 # draw the unit cell: sink with its two switches
 puts "ortrim_trimdac: drawing the unit cell"
 new_cell ortrim_trimdac_unit
-set sink_x 9.6
-set sink_y 2.0
-set switch_y 4.2
-set pswitch_x 3.0
-set nswitch_x 4.6
 device nfet_01v8 $sink_x $sink_y {w 2 l 16 nf 1 guard 0 topc 0 botc 1}
 device nfet_01v8 $pswitch_x $switch_y {w 0.5 l 0.5 nf 1 guard 0 topc 1 botc 0}
 device nfet_01v8 $nswitch_x $switch_y {w 0.5 l 0.5 nf 1 guard 0 topc 1 botc 0}
 tap_rail 0 $cell_width 0
 
 # join the sink source to the rail
-rect m1 17.63 1.155 18.6 1.6
-rect m1 18.3 0.155 18.6 1.6
+rect m1 17.53 1.155 18.5 1.6
+rect m1 18.2 0.155 18.5 1.6
 
 # join the sink drain to both switch sources
-rect m1 3.28 3.795 4.32 4.295
-rect m1 3.65 3.3 3.95 3.795
-rect m1 1.3 3.3 3.95 3.6
+rect m1 1.205 3.155 1.505 3.795
+rect via1 1.225 3.35 1.485 3.61
+rect m2 1.2 3.31 17.8 3.65
+rect via1 17.515 3.35 17.775 3.61
+rect m1 17.455 3.33 17.835 3.795
 
-# bring every terminal up through the track band
-set stub_top [expr {$track_top + 0.1}]
-rect m1 1.3 1.155 1.6 $stub_top
-rect m1 2.0 3.795 2.72 4.295
-rect m1 2.0 3.795 2.3 $stub_top
-rect m1 2.85 4.455 3.15 $stub_top
-rect m1 4.45 4.455 4.75 $stub_top
-rect m1 4.88 3.795 5.6 4.295
-rect m1 5.3 3.795 5.6 $stub_top
-rect m1 12.0 0.765 12.3 $stub_top
+# widen the switch drains for a via
+rect m1 0.40 3.795 0.73 4.295
+rect m1 18.27 3.795 18.60 4.295
+
+# bring the gates up through the track band
+rect m1 0.81 4.455 1.11 $unit_stub_top
+rect m1 17.89 4.455 18.19 $unit_stub_top
+rect m1 12.0 0.765 12.3 $unit_stub_top
 
 # draw the complement inverter
 puts "ortrim_trimdac: drawing the inverter"
@@ -113,19 +112,19 @@ rect li 0.3 3.665 [expr {$inverter_width - 0.3}] 3.995
 # join the gates and take the input east
 rect m1 [expr {$center - 0.145}] 1.515 [expr {$center + 0.145}] 2.305
 rect m1 [expr {$center - 0.145}] 1.6 [expr {$center + 1.1}] 1.9
-rect m1 [expr {$center + 0.8}] 1.6 [expr {$center + 1.1}] $stub_top
+rect m1 [expr {$center + 0.8}] 1.6 [expr {$center + 1.1}] $inverter_stub_top
 
 # join the drains and take the output west
 rect m1 [expr {$center - 0.9}] 0.935 [expr {$center - 0.105}] 1.355
 rect m1 [expr {$center - 0.9}] 2.51 [expr {$center - 0.205}] 2.85
-rect m1 [expr {$center - 0.9}] 0.935 [expr {$center - 0.6}] $stub_top
+rect m1 [expr {$center - 0.9}] 0.935 [expr {$center - 0.6}] $inverter_stub_top
 
 # tie the sources to the rails
 rect m1 [expr {$center + 0.105}] 0.155 [expr {$center + 0.335}] 0.935
 rect li [expr {$center + 0.235}] 3.3 [expr {$center + 0.405}] 3.7
 rect mcon [expr {$center + 1.515}] 3.745 [expr {$center + 1.685}] 3.915
-rect m1 [expr {$center + 1.45}] 3.62 [expr {$center + 1.75}] $stub_top
-rect m1 [expr {$center + 2.1}] 0.155 [expr {$center + 2.4}] $stub_top
+rect m1 [expr {$center + 1.45}] 3.62 [expr {$center + 1.75}] $inverter_stub_top
+rect m1 [expr {$center + 2.1}] 0.155 [expr {$center + 2.4}] $inverter_stub_top
 set inverter_stubs [dict create output [expr {$center - 0.75}] input [expr {$center + 0.95}] vdd [expr {$center + 1.6}] vss [expr {$center + 2.25}]]
 
 # assign the core: bit 0 at the centre, half beside it, corners dummy
@@ -178,7 +177,7 @@ foreach {group need} $groups {
     if {[dict get $dealt $group] != $need} { error "$group got [dict get $dealt $group] pairs of $need" }
 }
 
-# terminal to track for each role
+# terminal to net for each role
 # A diode unit keeps its two switches as drawn, held off with drain and source on idac.
 proc connections {role} {
     switch -glob -- $role {
@@ -197,20 +196,96 @@ proc connections {role} {
     }
 }
 
+proc unit_role {row column} {
+    set key [expr {$row - 1}],[expr {$column - 1}]
+    return [expr {[dict exists $::role $key] ? [dict get $::role $key] : "dummy"}]
+}
+
+# odd columns are mirrored
+proc unit_x {column u} {
+    set x0 [expr {$column * $::cell_width}]
+    if {$column % 2} { return [expr {$x0 + $::cell_width - $u}] }
+    return [expr {$x0 + $u}]
+}
+
+proc unit_rect {layer column u1 y1 u2 y2} {
+    rect $layer [unit_x $column $u1] $y1 [unit_x $column $u2] $y2
+}
+
+proc via1_at {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# list the tracks of each row in spine order
+set row_nets [dict create]
+for {set row 0} {$row < $grid} {incr row} {
+    set needed {}
+    for {set column 0} {$column < $grid} {incr column} {
+        foreach {terminal net} [connections [unit_role $row $column]] { lappend needed $net }
+    }
+    set nets {}
+    foreach net $spines {
+        if {$net eq "vss" || $net in $needed} { lappend nets $net }
+    }
+    if {[llength $nets] > $row_tracks} { error "row $row needs [llength $nets] tracks" }
+    dict set row_nets $row $nets
+}
+
+proc track_y {y0 nets net} {
+    set index [lsearch -exact $nets $net]
+    if {$index < 0} { error "no track $net" }
+    return [expr {$y0 + $::track_base + $index * $::track_pitch + $::track_width / 2.0}]
+}
+
 # place the array with its ring of dummies
+# Drains on trimp or trimn climb to a metal4 branch on the column edge, away from
+# the metal2 tracks, to keep the folding nodes light. Every other terminal takes a
+# via onto its track.
 puts "ortrim_trimdac: placing $grid by $grid units"
 set count [dict create]
+set track_east [dict create]
+set branches [dict create]
 for {set row 0} {$row < $grid} {incr row} {
+    set y0 [expr {$row * $cell_height}]
+    set nets [dict get $row_nets $row]
     for {set column 0} {$column < $grid} {incr column} {
         set x [expr {$column * $cell_width}]
-        set y [expr {$row * $cell_height}]
-        box [um $x] [um $y] [um $x] [um $y]
+        box [um $x] [um $y0] [um $x] [um $y0]
         getcell ortrim_trimdac_unit child 0 0
-        set key [expr {$row - 1}],[expr {$column - 1}]
-        set unit_role [expr {[dict exists $role $key] ? [dict get $role $key] : "dummy"}]
+        if {$column % 2} { sideways }
+        set unit_role [unit_role $row $column]
         dict incr count $unit_role
         foreach {terminal net} [connections $unit_role] {
-            tap_track [expr {$x + [dict get $stub_x $terminal]}] $y $net
+            if {$net in {trimp trimn}} {
+                set u [dict get $pad_x $terminal]
+                set edge [expr {$terminal eq "pdrain" ? -0.19 : $cell_width + 0.19}]
+                set inner [expr {$terminal eq "pdrain" ? $u + 0.25 : $u - 0.25}]
+                set pad [unit_x $column $u]
+                set y [expr {$y0 + $drain_pad_y}]
+                via1_at $pad $y
+                rect m2 [expr {$pad - 0.2}] [expr {$y - 0.215}] [expr {$pad + 0.2}] [expr {$y + 0.215}]
+                rect via2 [expr {$pad - 0.14}] [expr {$y - 0.14}] [expr {$pad + 0.14}] [expr {$y + 0.14}]
+                unit_rect m3 $column $edge [expr {$y - 0.25}] $inner [expr {$y + 0.25}]
+                set branch_x [unit_x $column [expr {$terminal eq "pdrain" ? 0 : $cell_width}]]
+                rect via3 [expr {$branch_x - 0.16}] [expr {$y - 0.16}] [expr {$branch_x + 0.16}] [expr {$y + 0.16}]
+                dict lappend branches $net [list $branch_x $y]
+                continue
+            }
+            set track [track_y $y0 $nets $net]
+            set stub [unit_x $column [dict get $stub_x $terminal]]
+            switch -- $terminal {
+                pdrain - ndrain {
+                    rect m1 [expr {$stub - 0.15}] [expr {$y0 + 3.795}] [expr {$stub + 0.15}] [expr {$track + 0.2}]
+                }
+                drain {
+                    via1_at $stub [expr {$y0 + $join_y}]
+                    rect m1 [expr {$stub - 0.15}] [expr {$y0 + $join_y - 0.2}] [expr {$stub + 0.15}] [expr {$track + 0.2}]
+                }
+            }
+            via1_at $stub $track
+            if {![dict exists $track_east $row,$net] || [dict get $track_east $row,$net] < $stub} {
+                dict set track_east $row,$net $stub
+            }
         }
     }
 }
@@ -243,7 +318,33 @@ foreach {x1 x2} [list -0.9 -0.48 [expr {$east + 0.48}] [expr {$east + 0.9}]] {
 
 # tie the ring to the vss track of every row
 for {set row 0} {$row < $grid} {incr row} {
-    tap_track -0.69 [expr {$row * $cell_height}] vss
+    set y0 [expr {$row * $cell_height}]
+    via1_at -0.69 [track_y $y0 [dict get $row_nets $row] vss]
+    if {![dict exists $track_east $row,vss]} { dict set track_east $row,vss -0.69 }
+}
+
+# run trimp north and trimn south on metal4
+set trimp_header [expr {$north + 1.5}]
+set trimn_header -1.8
+set headers [dict create trimp $trimp_header trimn $trimn_header]
+set header_west [dict create]
+set half_bus [expr {$bus_width / 2.0}]
+foreach net {trimp trimn} {
+    set header [dict get $headers $net]
+    set ys_at [dict create]
+    foreach point [dict get $branches $net] {
+        lassign $point x y
+        dict lappend ys_at $x $y
+    }
+    set xs [lsort -real [dict keys $ys_at]]
+    foreach x $xs {
+        set ys [dict get $ys_at $x]
+        set far [expr {$net eq "trimp" ? [tcl::mathfunc::min {*}$ys] - 0.2 : [tcl::mathfunc::max {*}$ys] + 0.2}]
+        rect m4 [expr {$x - $half_bus}] $far [expr {$x + $half_bus}] $header
+    }
+    rect m4 [expr {[lindex $xs 0] - $half_bus}] [expr {$header - $half_bus}] [expr {[lindex $xs end] + $half_bus}] [expr {$header + $half_bus}]
+    dict set header_west $net [expr {[lindex $xs 0] - $half_bus}]
+    puts "ortrim_trimdac: $net on [llength $xs] branches"
 }
 
 # place the inverters below the ring
@@ -253,43 +354,56 @@ foreach net $inverted {
     set x [expr {$index * $inverter_width}]
     box [um $x] [um $inverter_row] [um $x] [um $inverter_row]
     getcell ortrim_trimdac_inverter child 0 0
-    tap_track [expr {$x + [dict get $inverter_stubs input]}] $inverter_row $net
-    tap_track [expr {$x + [dict get $inverter_stubs output]}] $inverter_row ${net}_b
-    tap_track [expr {$x + [dict get $inverter_stubs vdd]}] $inverter_row vdd
-    tap_track [expr {$x + [dict get $inverter_stubs vss]}] $inverter_row vss
+    foreach {stub pin} [list input $net output ${net}_b vdd vdd vss vss] {
+        via1_at [expr {$x + [dict get $inverter_stubs $stub]}] [track_y $inverter_row $inverter_tracks $pin]
+    }
     incr index
 }
 set inverter_east [expr {$index * $inverter_width}]
 
 # run the tracks west to their spines and drop a via on each
-set spine_west [expr {$spine_east - ([llength $tracks] - 1) * $spine_pitch - 0.6}]
+set spine_west [expr {$spine_east - ([llength $spines] - 1) * $spine_pitch - 0.6}]
 set rows {}
-for {set row 0} {$row < $grid} {incr row} { lappend rows [expr {$row * $cell_height}] $east $tracks }
-lappend rows $inverter_row $inverter_east [concat vss vdd [lrange $tracks 5 end]]
-foreach {y0 x2 nets} $rows {
-    foreach net $nets {
-        set y [expr {$y0 + [track_y $net]}]
-        rect m2 $spine_west [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
-        set x [expr {$spine_east - [lsearch -exact $tracks $net] * $spine_pitch}]
-        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+for {set row 0} {$row < $grid} {incr row} {
+    set y0 [expr {$row * $cell_height}]
+    foreach net [dict get $row_nets $row] {
+        lappend rows $y0 [dict get $row_nets $row] $net [expr {[dict get $track_east $row,$net] + 0.3}]
     }
 }
+foreach net $inverter_tracks {
+    lappend rows $inverter_row $inverter_tracks $net $inverter_east
+}
+foreach {y0 nets net x2} $rows {
+    set y [track_y $y0 $nets $net]
+    rect m2 $spine_west [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
+    set x [expr {$spine_east - [lsearch -exact $spines $net] * $spine_pitch}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
 
-# draw the spines and label the ports at their feet
+# draw the spines
 set spine_foot [expr {$inverter_row + 4.5}]
-set spine_head [expr {($grid - 1) * $cell_height + $track_top + 0.2}]
+set spine_head [expr {($grid - 1) * $cell_height + $unit_stub_top + 0.1}]
 set index 0
-foreach net $tracks {
+foreach net $spines {
     set x [expr {$spine_east - $index * $spine_pitch}]
     rect m3 [expr {$x - 0.2}] $spine_foot [expr {$x + 0.2}] $spine_head
     incr index
 }
+
+# label the ports, trimp and trimn on their headers
 set ports {vdd vss idac trim5 trim4 trim3 trim2 trim1 trim0 half trimp trimn}
 set index 1
 foreach net $ports {
-    set x [expr {$spine_east - [lsearch -exact $tracks $net] * $spine_pitch}]
-    box [um [expr {$x - 0.2}]] [um $spine_foot] [um [expr {$x + 0.2}]] [um [expr {$spine_foot + 0.4}]]
-    label $net c metal3
+    if {[dict exists $headers $net]} {
+        set x [dict get $header_west $net]
+        set y [dict get $headers $net]
+        box [um $x] [um [expr {$y - $half_bus}]] [um [expr {$x + $bus_width}]] [um [expr {$y + $half_bus}]]
+        label $net c metal4
+    } else {
+        set x [expr {$spine_east - [lsearch -exact $spines $net] * $spine_pitch}]
+        box [um [expr {$x - 0.2}]] [um $spine_foot] [um [expr {$x + 0.2}]] [um [expr {$spine_foot + 0.4}]]
+        label $net c metal3
+    }
     port make $index
     incr index
 }

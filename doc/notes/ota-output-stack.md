@@ -16,7 +16,9 @@ The PMOS booster pair uses L=2 so that its tail stays below pgate at ss, -40 C, 
 
 ## Headroom above 1.26 V
 
-At 1.62 V the PMOS source and cascode share 0.36 V above 1.26 V. The PCAS diode width sets the split. The sources (W=160) and cascodes (W=90) were widened until both had 50 mV of margin at ss, 125 C and at ff, 125 C, 1.98 V, and the PCAS diode was set to W=3.8, which balances the two. At the crossing of ff, 125 C with 1.62 V the two Vdsat add up to 0.27 V, so the best split leaves about 47 mV on the output cascode at 1.26 V. The gain there is still 73 dB over the read range and 66 dB at 1.26 V.
+At 1.62 V the PMOS source and cascode share 0.36 V above 1.26 V, and the NMOS sink and cascode share 0.40 V below the bottom of the range. The first sizes (sources W=160, cascodes W=90, NMOS cascodes W=21 and sinks W=30) were set at ss, 125 C and at ff, 125 C, 1.98 V. Run at the crossings of the specification's ranges they left too little: 46.8 mV on the output cascode at ff, 125 C, 1.62 V and 49.0 mV on the NMOS cascode at ss, 125 C, 1.62 V with low-resistance poly (gain bench by hand, 2026-12-25). With the real trim DAC on the folding nodes in place of ideal 1 uA sinks, the first figure fell to 43.6 mV.
+
+Widening the sources alone made it worse, because their gate voltage comes from the PCRS diode, so a wider source carries more current and its Vdsat does not fall. The sources are now W=240 with the PCRS diode and its copy widened in the same ratio (W=48), so the current stays at about 25 uA while the current density falls by a third. The cascodes went to W=135, the NMOS cascodes to W=30 and the sinks to W=40, and the level-shift bias devices in the booster to W=4.8. The PCAS diode (W=5) and the NCAS diode (W=1.1) were then set so that source and cascode have about equal margins at the worst crossing. The least margin over the four corners and five crossings is now 63.2 mV (ff, 125 C, 1.62 V, output cascode at 1.26 V), and the gain over the read range is 74.5 dB or more there (crossing runs of 2026-12-25 14:20 UTC, listed in the design review).
 
 ## Bias levels
 

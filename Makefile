@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CORNER ?= tt_027C_1v80
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout pictures sim test clean
+.PHONY: all netlists rtl layout pictures sim crossings test clean
 
 all: netlists rtl layout
 
@@ -45,6 +45,12 @@ build/ortrim_cal_cosim.vvp: $(RTL)
 
 sim: all
 	signoff sim signoff/ortrim.toml channel --corner $(CORNER)
+
+# run the short benches once at the crossings of the specification's ranges; CI does not
+crossings: all
+	signoff sim signoff/crossings/ortrim_crossings.toml gain loop trim integrate settle iref booster \
+		--samples 0 --out build/signoff/crossings \
+		--corner ss_n40C_1v98,ff_125C_1v62,ff_n40C_1v98,ss_125C_1v62_rclow,ff_125C_1v98_rchigh
 
 test: all
 	tests/run.tcl

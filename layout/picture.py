@@ -7,8 +7,8 @@ import sys
 import klayout.lay as lay
 
 
-def draw(gds, png, width=900):
-    """Render the top cell of a GDS file with the kit's layer colours."""
+def draw(gds, png, size=900):
+    """Render the top cell of a GDS file with the kit's layer colours, its longer side size pixels."""
     if not os.path.isfile(gds):
         raise SystemExit(f"picture: no layout at {gds}, run make layout first")
     properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
@@ -17,7 +17,9 @@ def draw(gds, png, width=900):
     view.load_layer_props(properties)
     view.max_hier()
     box = view.cellview(0).layout().top_cell().dbbox()
-    height = max(1, int(width * box.height() / box.width()))
+    scale = size / max(box.width(), box.height())
+    width = max(1, int(box.width() * scale))
+    height = max(1, int(box.height() * scale))
     view.resize(width, height)
     view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
     view.save_image(png, width, height)

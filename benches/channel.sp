@@ -24,14 +24,17 @@ meas tran col_reset find v(col) at=20.45u
 meas tran col_read find v(col) at=21.5u
 meas tran out_read find v(out) at=21.5u
 let offset_closed_mv = abs(out_closed - vref_closed) * 1e3
-* Refer out to the column level at which S_rst opened, because the photodiode still leaks when hot.
+* Refer out to the column level at which S_rst opened, so that what the photodiode still leaks when hot is not counted as offset.
 let col_drift_mv = (col_signal - col_opened) * 1e3
 let offset_open_mv = abs(out_open - vref_closed + 4 * (col_signal - col_opened)) * 1e3 / 4
 let offset_mv = max(offset_closed_mv, offset_open_mv)
 let gain = (out_open - out_read) / (col_read - col_signal)
 let kick_mv = (col_read - col_reset) * 1e3
 let col_swing_mv = (col_read - col_signal) * 1e3
-print col_drift_mv offset_closed_mv offset_open_mv offset_mv gain kick_mv col_swing_mv out_read
+
+* col slope over the read window, 19.5 us to 19.95 us
+let col_slope_mv_us = abs(col_drift_mv) / 0.45
+print col_drift_mv col_slope_mv_us offset_closed_mv offset_open_mv offset_mv gain kick_mv col_swing_mv out_read
 
 meas tran supply_current avg i(vsupply) from=19.0u to=19.4u
 meas tran supply_level avg v(vsrc) from=19.0u to=19.4u

@@ -1,5 +1,8 @@
 Ortrim open-loop integration of a 0.2 mV input offset in one calibration integrate phase
 
+* solver
+.options klu
+
 * supplies
 vsupply vsrc 0 pwl(0 0 1u {vdd})
 rsupply vsrc vdd 0.5

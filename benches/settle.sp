@@ -1,5 +1,8 @@
 Ortrim settling of a 0.8 V output step into 2 pF
 
+* solver
+.options klu
+
 .include $ROOT/spice/ortrim_afe.spice
 
 * supplies

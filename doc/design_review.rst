@@ -3,11 +3,15 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 DR-1 to DR-12 are cases that fail in the plan as first written, worked through with the kit's figures.
-DR-13 and DR-14 come from a second reading of the plan and the specification. DR-15 to DR-17 were found
-during the design work and changed the plan in the same way. Every fix is in the design, and the last
-column names the test or run that covers each case, with its result. All results are from the schematic.
-"Sign-off run" is `signoff run signoff/ortrim.toml` on commit 2b2a47a, 2026-12-25 12:14 to 12:23 UTC;
-"runs by hand" are listed below the table.
+DR-13 and DR-14 come from a second reading of the plan and the specification. DR-15 to DR-17 and DR-24
+were found during the design work and changed the plan in the same way. DR-18 to DR-23 come from a
+review of the landed channel on the schematic, with a clean-clone CI run, the short benches at the
+crossings and the channel bench with another mismatch seed. Every fix is in the design, and the last
+column names the test or run that covers each case, with its result.
+
+"Sign-off run" is `signoff run signoff/ortrim.toml` in the CI run of commit a8b91f3 on a clean clone,
+2026-12-25 16:59 to 18:07 UTC, with ortrim_ota and ortrim_trimdac simulated from their extracted layouts and every other cell
+from its schematic. "Runs by hand" are listed below the table.
 
 .. list-table::
    :header-rows: 1
@@ -22,17 +26,17 @@ column names the test or run that covers each case, with its result. All results
      - A keep-or-clear search leaves up to one LSB, and with Iu mirrored from the constant-gm reference the LSB grows with temperature, so residual and range miss at the hot and cold ends.
      - Blocks offset_after_cal and trim_range
      - Half-LSB cell on during the search, in the polarity that keeps the nearest code. ortrim_trimref sets Iu from vref over a res_high_po resistor matched to the reference's.
-     - Trim bench at every corner (sign-off run): LSB 0.38 to 0.47 mV and half range 12.0 to 14.9 mV over the 30-sample runs. offset_after_cal at all four corners: worst 0.695 mV (ff_125C_1v98 sample 15) and 0.376 mV at ss_125C_1v62. The Icarus test of ortrim_cal sweeps the offset over 30 LSB of both signs in 0.05 LSB steps with a behavioural comparator; the logic bench around the model is not built yet (signoff/pending: logic_bench).
+     - Trim bench at every corner (sign-off run): LSB 0.38 to 0.48 mV and half range 11.9 to 15.1 mV over the 30-sample runs. offset_after_cal at all four corners: worst 0.345 mV (ss_125C_1v62 sample 26). The Icarus test of ortrim_cal sweeps the offset over 30 LSB of both signs in 0.05 LSB steps with a behavioural comparator; the logic bench around the model is not built yet (signoff/pending: logic_bench).
    * - DR-2
      - pfet_01v8 needs about 1.27 V of Vsg at ss, -40 C: PCAS near 0.1 V and a transmission gate at 1.2 V with both devices off.
      - Blocks ota_dc_gain and the switches
      - pfet_01v8_lvt for every PMOS in the bias network, OTA, switches and latch.
-     - ota_dc_gain at ss_n40C_1v62: 75.96 dB (66 dB bound). reset_residue_mv at ss_n40C_1v62: 0.138 mV, at most 0.174 mV over 30 samples (sign-off run).
+     - ota_dc_gain at ss_n40C_1v62: 78.2 dB (66 dB bound). reset_residue_mv at ss_n40C_1v62: 0.158 mV, at most 0.925 mV over 30 samples (sign-off run).
    * - DR-3
      - Under constant-gm bias Vdsat grows 1.6 to 2.4 times from -40 C to 125 C, so a stack sized cold leaves a cascode in triode at ss, 125 C, and calibration integrates up to 1.26 V.
      - Blocks ota_dc_gain
      - Output stack sized at ss, 125 C, 1.62 V with at least 50 mV of vds - vdsat up to 1.26 V; gain-boosted output cascodes (DR-17). Project row output_stack_margin at the four corners.
-     - ota_dc_gain at ss_125C_1v62: 75.82 dB, gain_cal_db 70.53 dB. output_stack_margin: 53.5 to 63.4 mV at the four corners (sign-off run). Crossings by hand (runs by hand, below): 57.5 to 66.8 mV at ff_n40C_1v62, ff_n40C_1v98, ss_n40C_1v98, ss_125C_1v98 and ss_027C_1v62; 46.8 mV at ff_125C_1v62 with 72.9 dB over the read range, still open and listed in signoff/pending.
+     - ota_dc_gain at ss_125C_1v62: 77.4 dB, gain_cal_db 72.9 dB. output_stack_margin: 69.1 to 74.4 mV at the four corners (sign-off run). Crossings: see DR-18.
    * - DR-4
      - A photocurrent that runs through the read makes col move while the loop lags it: 3 to 6 % of gain error and 1 to 6 mV on offset_mv.
      - Blocks channel_gain_typical and channel_gain
@@ -42,52 +46,52 @@ column names the test or run that covers each case, with its result. All results
      - With S_rst open the sum node has no DC path, so loop and noise benches measure a saturated amplifier.
      - Risks phase_margin and noise
      - Bench-only 1 TOhm across Cf; the open switches are left off sum in the gain-of-4 loop (note: loop bench operating point). Project rows loop_operating_point and noise_operating_point hold out_dc within 20 mV of vref.
-     - out_dc within 2.07 mV (loop) and 1.82 mV (noise) of vref at the four corners. At tt the phase margin is 90.7 degrees and a 10 mV output step in the settling bench overshoots by 0.18 %, as a margin near 90 degrees predicts (sign-off run). At the 125 C corners the same figure reads 1.2 to 1.6 %; the bench does not separate overshoot from leakage drift of the open sum node there.
+     - out_dc within 1.58 mV (loop and noise) of vref at the four corners. At tt the phase margin is 89.6 degrees and a 10 mV output step in the settling bench overshoots by 0.18 %, as a margin near 90 degrees predicts (sign-off run). At the 125 C corners the same figure reads 1.2 to 1.6 %; the bench does not separate overshoot from leakage drift of the open sum node there.
    * - DR-6
      - A sigma of the absolute offset is 0.6 sigma and hides the mean, so a DAC covering 2.4 sigma passes.
      - Risks offset_after_cal, voids trim_range
      - The trim bench prints the signed offset_to_range; its row takes mean plus and minus three sigma within 0.75.
-     - trim_range: -0.606 to 0.385 (sign-off run). Trim bench by hand at tt_027C_1v80 with 3 mV added at the input (runs by hand, below): mean moved from -0.797 mV to 2.203 mV (3.000 mV), sigma 1.794 mV before and after, 3 samples negative and 27 positive.
+     - trim_range: -0.712 to 0.560 (sign-off run), the least at ff_125C_1v98, where the untrimmed offset sigma is 2.51 mV. Trim bench by hand at tt_027C_1v80 with 3 mV added at the input, on commit 6b324a5 (runs by hand, below): mean moved from -0.797 mV to 2.203 mV (3.000 mV), sigma 1.794 mV before and after, 3 samples negative and 27 positive.
    * - DR-7
      - An MSB decision 2.4 us after enable, on an OTA whose bias has not settled, leaves millivolts.
      - Risks offset_after_cal and cal_time
      - The search waits 20 cycles (2 us) after cal_en; the reference starts within 2 us of the ramp; the DAC gate line has its own charger (DR-16).
-     - Channel bench with cal_en at the end of a 1 us ramp, four corners and 30 samples each: offset_after_cal worst 0.695 mV, cal_time 16.754 us. iref_startup: 0.31 us at worst after a 1 us or 1 ms ramp (sign-off run).
+     - Channel bench with cal_en at the end of a 1 us ramp, four corners and 30 samples each: offset_after_cal worst 0.345 mV, cal_time 16.754 us. iref_startup: 0.31 us at worst after a 1 us or 1 ms ramp (sign-off run).
    * - DR-8
      - The CI time budget left out the drift bench and the faults.
      - Risks the 30-minute CI aim
      - The plan's CI table; faults aimed at short benches only; the drift bench finds its code by a DC search instead of two transients (note: drift bench and a second transient).
-     - One channel run alone, by hand on the sign-off deck: 24.6 s at tt_027C_1v80 and 24.7 s at ss_n40C_1v62 (29 s with three runs side by side). The whole sign-off run: 542 s on 8 cores. The whole of CI is timed on a clean clone when it lands, and that time is not kept in this file. No fault is written yet (signoff/pending).
+     - The CI run of commit a8b91f3 took 4108 s on 8 cores and 427 processor minutes, against 30 minutes aimed at, because each extracted channel run takes 127 to 192 s with eight side by side (66 s for the all-schematic channel of commit 2f6cc0e on the same machine). Listed in signoff/pending as ci_time. The faults are aimed at the gain bench and at LVS (124 s and 4 s in that run).
    * - DR-9
      - gm*T/C was 93 against the 100 that the search budget takes.
      - Minor, adds to DR-1
      - gm of 150 uS or more at every corner and 18 integration cycles. Project row integration_step (integrate bench).
-     - 0.2 mV at the OTA input moves out by 23.78 mV at ss_n40C_1v62 and 23.95 mV at ss_125C_1v62 in one integrate phase, gm*T/C of 119 and 120; OTA gm 170.9 to 210.6 uS (sign-off run).
+     - 0.2 mV at the OTA input moves out by 22.9 mV at ss_n40C_1v62 and 23.0 mV at ss_125C_1v62 in one integrate phase (sign-off run).
    * - DR-10
      - The pixel reset device kicks the photodiode when it turns off, which takes output range.
      - Minor
      - The kick counts inside the 0.20 V col budget.
-     - Channel bench at the four corners prints kick_mv: 11.9 to 28.5 mV (sign-off run). By hand at ss_n40C_1v62 with 2.05 nA (runs by hand, below): col swing 191 mV with a kick of 16.2 mV inside it, out 0.437 V at the read, gain 3.9974. Met.
+     - Channel bench at the four corners prints kick_mv: 5.4 to 32.3 mV over the 30-sample runs (sign-off run). By hand at ss_n40C_1v62 with 2.05 nA, on commit 6b324a5 (runs by hand, below): col swing 191 mV with a kick of 16.2 mV inside it, out 0.437 V at the read, gain 3.9974.
    * - DR-11
      - After an integrate phase ends at a rail, the reset phase may not slew back in time and leaves a residue on the next decision.
      - Minor
      - Slew budgeted at ss, -40 C currents. Project row reset_residue (5 mV).
-     - reset_residue_mv: 0.118 to 0.165 mV at the four corners, at most 0.918 mV over the 30-sample runs (ff_125C_1v98) (sign-off run).
+     - reset_residue_mv: 0.114 to 0.623 mV at the four corners, at most 1.28 mV over the 30-sample runs (ss_125C_1v62) (sign-off run).
    * - DR-12
      - The unity-gain reset loop crosses over at about four times the gain-of-4 loop and had no stability check.
      - Minor
      - The loop bench also breaks the reset loop. Project row phase_margin_reset (55 degrees).
-     - pm_reset_deg 73.3 to 75.6 degrees beside phase_margin 90.3 to 90.8 degrees at the four corners (sign-off run).
+     - pm_reset_deg 71.5 to 73.5 degrees beside phase_margin 88.5 to 89.9 degrees at the four corners (sign-off run).
    * - DR-13
      - offset_mv was read with S_rst closed, but each pixel is read after S_rst opens; charge left on sum then moves out by q/Cf, 6 mV for 1.5 fC, which is 1.5 mV at the column input and never seen by calibration.
      - Blocks offset_after_cal
      - The channel bench also reads out after S_rst opens with col static, refers it to col at the moment of opening, and takes the larger of the closed figure and a quarter of that distance. The switch's PMOS dummies are 2.8 um and turn on after the main device (note: charge left on sum when S_rst opens). Injection is now inside offset_after_cal.
-     - offset_open_mv: at most 0.695 mV (ff_125C_1v98 sample 15), 0.214 to 0.291 mV at the other corners, over 30 samples (sign-off run). In the worst sample it is the larger of the two figures (0.061 mV with S_rst closed).
+     - offset_open_mv: at most 0.320 mV (ff_125C_1v98 sample 9) over 30 samples at each corner (sign-off run). The worst offset_mv, 0.345 mV, is the closed figure of ss_125C_1v62 sample 26.
    * - DR-14
      - If sw_rst passes phi_rst through clocked logic, S_rst opens 100 to 300 ns late, or never with clk stopped; a pixel reset 50 ns after phi_rst falls then loses the signal.
      - Blocks channel_gain in use
      - Outside calibration sw_rst follows phi_rst through gates alone, without clk. The README states at least 0.5 us from phi_rst falling to the pixel reset, and the channel bench uses exactly 0.5 us.
-     - Icarus test of ortrim_cal: S_rst closes and opens with phi_rst while clk is stopped. Channel gain 3.997 to 4.011 at the four corners with the 0.5 us gap (sign-off run).
+     - Icarus test of ortrim_cal: S_rst closes and opens with phi_rst while clk is stopped. Channel gain 3.994 to 4.004 over every run at the four corners with the 0.5 us gap (sign-off run).
    * - DR-15
      - cal_en 'at any time' left open whether a held level, a pulse or a level at reset release starts a search, and whether a second edge restarts it.
      - Minor
@@ -97,25 +101,83 @@ column names the test or run that covers each case, with its result. All results
      - The trim DAC's gate line (about 8 pF) was charged by the 0.55 uA unit current alone and took about 8 us after the ramp, so the first decisions saw a wrong LSB (found in the first channel runs).
      - Blocks offset_after_cal
      - A follower charger on the gate line that turns itself off near the final level (note: trim DAC gate line after power-up).
-     - Channel bench at the four corners and samples: codes 23 to 52, offset_after_cal worst 0.695 mV (sign-off run).
+     - Channel bench at the four corners and samples: codes 14 to 46, offset_after_cal worst 0.345 mV (sign-off run).
    * - DR-17
      - The plain folded cascode reached only 52 to 55 dB with 50 mV of margin, because the PMOS sources and cascodes work near the knee (found in design).
      - Blocks ota_dc_gain
      - Gain boosters on the output-side cascodes, referred to the input-side branch, so no bias level is added (note: OTA output stack). The boosters' own offsets reach the input through the cascodes and are inside the untrimmed offset that the trim bench reads.
-     - ota_dc_gain 75.8 to 83.2 dB; untrimmed offset sigma 1.69 to 1.94 mV at the four corners against the 2.5 mV of the offset budget (sign-off run).
+     - ota_dc_gain 77.4 to 83.7 dB; untrimmed offset sigma 2.02 to 2.51 mV at the four corners against the 2.5 mV of the offset budget, just over it at ff_125C_1v98 since the wider PMOS sources of DR-18 run at lower density; trim_range still holds there (sign-off run).
+   * - DR-18
+     - At the crossings of the specification's ranges the output stack kept less than its 50 mV of vds - vdsat: 46.8 mV at ff, 125 C, 1.62 V (output cascode at 1.26 V) and 49.0 mV at ss, 125 C, 1.62 V with low-resistance poly and capacitors (NMOS cascode at 0.40 V). With the real trim DAC on the folding nodes (DR-19) the first fell to 43.6 mV.
+     - Blocks ota_dc_gain at the edges of the ranges
+     - PMOS sources W=240 with the PCRS diode and its copy widened in the same ratio (W=48), so the current stays near 25 uA at a third less density. Cascodes W=135, NMOS cascodes W=30, sinks W=40, PCAS diode W=5 and NCAS diode W=1.1 (note: OTA output stack). Crossing configuration in signoff/crossings, run by ``make crossings``.
+     - Crossings by hand (below): every row of the gain, loop, trim, integrate, settle, iref and booster benches met at all five crossings. Least output_stack_margin 63.2 mV (ff_125C_1v62), least gain over the read range 74.5 dB there, gain_cal_db 68.5 dB. Sign-off run: output_stack_margin 69.1 to 74.4 mV at the four corners.
+   * - DR-19
+     - The gain and loop benches loaded trimp and trimn with ideal 1 uA sinks and 100 fF, so an ideal source stood in for the trim DAC and its current and switch drains were missing.
+     - Risks ota_dc_gain and phase_margin
+     - Both benches hold ortrim_trimref and ortrim_trimdac driven through kit buffers at code 32, and the gain bench also at codes 0 and 63 (at 0.40, 0.80, 1.20 and 1.26 V).
+     - Sign-off run, drawn OTA and DAC: ota_dc_gain 77.4 to 83.7 dB over the three codes, phase_margin 88.5 to 89.9 degrees, phase_margin_reset 71.5 to 73.5 degrees.
+   * - DR-20
+     - The two gain boosters of ortrim_ota are feedback loops whose stability was not shown. Their pairs run at 0.5 uA into W=90 cascode gates, so their crossovers may sit near the gain-of-4 loop's.
+     - Risks ota_dc_gain and settling
+     - Booster bench (benches/booster.tcl): a copy of the OTA's simulated netlist, schematic or extracted, with each booster output split from the cascode gates that it drives, in the gain-of-4 loop with the real trim DAC. Each loop is measured by voltage and current injection at the split. Project rows booster_margin_p and booster_margin_n (55 degrees) and booster_operating_point. Its netlist editing and reading have their own tests (tests/booster_test.tcl).
+     - Sign-off run: PMOS booster 82.5 to 83.4 degrees, NMOS booster 69.0 to 71.4 degrees. Crossings: 69.5 degrees or more (schematic OTA).
+   * - DR-21
+     - The noise row read 872 to 2085 uV with its contributors unknown, and at ff_125C_1v98 the pixel reset device, conducting backwards, put the photodiode's kT/C (pixel reset noise, which the row excludes) into the figure.
+     - Stretch row noise
+     - The noise bench prints each device group's share from the noise2 plot and leaves the reset device out of out_uv. Pixel follower 6/0.3 um in place of 1/0.5 um, column sink 20/4 um (note: output noise estimate, with six recorded attempts).
+     - Sign-off run: 551 to 711 uV (estimate from .noise) against 500 uV, still missed and listed in signoff/pending. The OTA alone gives 337 to 506 uV of it (noise bench, 2026-12-25 15:50 UTC).
+   * - DR-22
+     - With another seed (60 samples at ff_125C_1v98) one sample's col rose 7.1 mV in the 0.45 us after S_rst opened, because the pixel reset device conducts once off, and the loop's lag put 0.90 mV on offset_mv and 4.047 on gain.
+     - Blocks offset_after_cal and channel_gain
+     - Reset device 0.42/0.35 um hvt, which leaks far less when off (note: pixel reset device leakage). The channel bench prints col_slope_mv_us, held by the project row column_static (1 mV/us).
+     - Sign-off run: column_static 0.010 to 0.529 mV/us over 30 samples at four corners. Seed 2, 60 samples at ff_125C_1v98 (runs by hand, below: 0.480 to 0.511 mV/us, gain 3.9951 to 4.0046, offset_mv at most 0.427 mV).
+   * - DR-23
+     - The gain bench read vdsat and gm of the OTA's own devices, which extraction renumbers, so output_stack_margin would stop working once the OTA is drawn.
+     - Risks output_stack_margin
+     - Each stack device is copied in the bench at its size and driven at the OTA's node voltages, whose names the drawn OTA keeps by labels on metal in its top cell. The margins are read from the copies.
+     - On the schematic at tt the copies agree with the OTA's own devices within 0.05 mV at 0.40 V and 1.26 V (run by hand, below). Drawn OTA at tt: 74.39 mV, against 74.39 mV on the schematic.
+   * - DR-24
+     - The first drawn trim DAC ran trimp and trimn beside each other and beside idac on metal2 in every row, 733 and 716 fF of wiring on the folding nodes against the 10 fF estimated, which lowered the reset loop's phase margin from 75 to 57 degrees at ss_n40C_1v62 (found in design).
+     - Risks phase_margin_reset
+     - trimp and trimn on metal4 branches, one per pair of mirrored columns, 19 um apart (note: trim DAC bus capacitance). benches/wire_caps.tcl sums an extracted net's capacitance.
+     - Extracted DAC: 78.0 and 77.9 fF. Sign-off run: phase_margin_reset 71.5 to 73.5 degrees.
 
 Runs by hand
 ------------
 
-Each was run on 2026-12-25 between 12:09 and 12:13 UTC with ngspice on a copy of the deck that
-`signoff sim` wrote for commit 6b324a5 (the circuits of the sign-off run), with the sign-off's own
-ngspice start-up file, and one parameter changed as stated.
+Crossings (DR-18, DR-20). `signoff sim signoff/crossings/ortrim_crossings.toml` with the gain, loop,
+trim, integrate, settle, iref and booster benches at ss_n40C_1v98, ff_125C_1v62, ff_n40C_1v98,
+ss_125C_1v62 with low-resistance poly and capacitors, and ff_125C_1v98 with high ones (``make
+crossings``). First on the schematic of commit 940d7fd with the trim DAC's diode-unit switches, 2026-12-25
+14:13 to 14:35 UTC, which set the stack sizes. Then on commit a8b91f3 with the OTA and trim DAC
+extracted, 2026-12-25 17:00 UTC:
+
+- output_stack_margin 63.2 to 76.8 mV (least at ff_125C_1v62), ota_dc_gain 74.5 to 85.3 dB,
+  gain_cal_db 68.5 dB or more.
+- phase_margin 89.2 to 89.9 degrees, phase_margin_reset 69.9 to 75.6, phase_margin_trimref 75.3 to 83.4.
+- booster_margin_p 82.3 to 83.7 degrees, booster_margin_n 69.1 to 71.6.
+- settling 0.44 to 0.58 us, integration_step 22.4 to 30.8 mV, iref_supply 0.61 to 1.19 %,
+  iref_startup 0.38 us at most, trim LSB 0.40 to 0.46 mV and half range 12.7 to 14.3 mV.
+- Every row of these benches met at every crossing.
+
+Stack copies against the OTA's own devices (DR-23). The gain deck that `signoff sim` wrote for commit
+940d7fd at tt_027C_1v80, rerun with the sign-off's start-up file and with the vds - vdsat of Mpsp, Mpsn,
+Mpcn, Mncn and Mnsn read from the OTA's own devices beside those of the copies, at 0.40 V and 1.26 V:
+the two agree within 0.05 mV for each device.
+
+Another mismatch seed (DR-22). `signoff sim signoff/ortrim.toml channel --corner ff_125C_1v98 --seed 2
+--samples 60` on the circuits of commit a8b91f3, 2026-12-25 15:41 to 16:52 UTC: col_slope_mv_us
+0.480 to 0.511, gain 3.9951 to 4.0046, offset_mv 0.427 mV at most, all 60 samples within their rows.
+Before the reset device was lengthened the same run gave col slopes up to 9.9 mV/us and gain up to 4.030.
+
+Earlier runs, on 2026-12-25 between 12:09 and 12:13 UTC with ngspice on a copy of the deck that
+`signoff sim` wrote for commit 6b324a5, with the sign-off's own ngspice start-up file and one
+parameter changed as stated:
 
 - Channel, tt_027C_1v80 and ss_n40C_1v62, photocurrent 0.85 nA and 1.7 nA (DR-4, DR-8).
 - Channel, ss_n40C_1v62, photocurrent 2.05 nA (DR-10).
 - Trim, tt_027C_1v80, the 30 samples with ``added_offset=3m`` (DR-6).
-- Gain, ff deck at -40 C and 125 C with 1.62 V and 1.98 V, ss deck at -40 C, 27 C and 125 C with
-  1.62 V or 1.98 V, for the crossings (DR-3).
 
-Not run yet: the logic bench around the model and its sweep (DR-1), faults (DR-8), anything drawn.
-
+Those earlier runs were made on the circuits before the changes of DR-18 to DR-24 and were not
+repeated. Not run yet: the logic bench around the model and its sweep (DR-1).

@@ -22,38 +22,42 @@ Ortrim is the column readout channel of an automotive camera sensor on SKY130. A
 
 ## Results
 
-From `signoff run signoff/ortrim.toml` on commit 2b2a47a, 2026-12-25 12:14 to 12:23 UTC (542 s on 8 cores), copied from its spec/table.md. Every figure comes from the schematic: nothing is drawn or extracted yet. Corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, with 30 mismatch samples (seed fixed by the sign-off) where a row takes them. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The run ended SIGNOFF OPEN: the rows marked not measured belong to parts not built yet, and they and the missed stretch row are on the pending list.
+From `signoff run signoff/ortrim.toml` in the CI run of commit a8b91f3 on a clean clone, 2026-12-25 16:59 to 18:07 UTC, copied from its spec/table.md. ortrim_ota and ortrim_trimdac are simulated from their extracted layouts (capacitance only), every other cell from its schematic, which is why the sign-off calls each status "on the schematic". Corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, with 30 mismatch samples (seed fixed by the sign-off) where a row takes them. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The run ended SIGNOFF OPEN: the rows marked not measured belong to parts not built yet, and they and the missed stretch row are on the pending list.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Input-referred offset after calibration, worst of the mismatch run | at most 1 | 0.6953 | mV | ff_125C_1v98 sample 15 | met on the schematic |
-| Calibration done after enable | at most 20 | 16.754 | us | ss_n40C_1v62 sample 1 | met on the schematic |
-| 0.8 V output step into 2 pF, to within 1 mV, slower edge | at most 1.5 | 0.56198 | us | ss_125C_1v62 | met on the schematic |
-| OTA open-loop DC gain, least over the 0.8 V output range | at least 66 | 75.817 | dB | ss_125C_1v62 | met on the schematic |
-| Phase margin of the gain-of-4 loop | at least 55 | 90.269 | deg | ss_n40C_1v62 | met on the schematic |
-| Reference current change from 1.62 V to 1.98 V | at most 2 | 1.1912 | % | ss_n40C_1v62 | met on the schematic |
-| Reference within 2% of its final current after the supply ramp ends | at most 10 | 0.3075 | us | ss_n40C_1v62 tramp=1e-06 | met on the schematic |
-| Channel power with its bias | at most 380 | 152.98 | uW | tt_027C_1v80 | met on the schematic |
-| Signed untrimmed offset over the trim half range; mean plus and minus three sigma within 0.75 covers four sigma and the mean | at least -0.75, at most 0.75 | -0.6063 |  | ff_125C_1v98, 3sigma of 30 samples | met on the schematic |
-| Whole channel, pixel to output, at typical | at least 3.96, at most 4.04 | 3.9986 |  | tt_027C_1v80 | met on the schematic |
-| Whole channel, pixel to output | at least 3.96, at most 4.04 | 4.0112 |  | ff_125C_1v98 | met on the schematic |
-| Model against transistors, settled output after a 0.15 V input step | at most 2 | - | mV | - | not measured |
-| Self-checking bench of the trim search around the model | at most 0 | - |  | - | not measured |
-| Output bits unknown after reset, in Icarus | at most 0 | - |  | - | not measured |
-| Trim search after OpenROAD, worst setup slack at the slow and fast corners, 5% derate | at least 0 | - | ns | - | not measured |
-| Trim search after OpenROAD, worst hold slack at the slow and fast corners, 5% derate | at least 0 | - | ns | - | not measured |
-| Trim search after OpenROAD, routing and antenna violations | at most 0 | - |  | - | not measured |
-| Output noise of gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded, estimated from .noise | at most 500 | 2085.2 | uV | ff_125C_1v98 | missed on the schematic (stretch) |
-| Offset change, calibrated at 27 C and run at 125 C, worst of the mismatch run | at most 2 | 1.053 | mV | tt_027C_1v80 sample 10 | met on the schematic (stretch) |
-| out within 20 mV of vref with S_rst open, so the phase margin is that of a working amplifier | at most 20 | 2.0691 | mV | ff_125C_1v98 | met on the schematic |
-| out within 20 mV of vref in the noise bench | at most 20 | 1.8155 | mV | ff_125C_1v98 | met on the schematic |
-| Least vds - vdsat of the output stack's sources and cascodes at 0.40 V and 1.26 V | at least 50 | 53.46 | mV | ff_125C_1v98 | met on the schematic |
-| Change of out over the last 50 ns of each reset phase of the search | at most 5 | 0.165 | mV | tt_027C_1v80 | met on the schematic |
-| Phase margin of the unity-gain reset loop | at least 55 | 73.332 | deg | ff_125C_1v98 | met on the schematic |
-| Phase margin of the trim reference's own loop | at least 55 | 75.086 | deg | ff_125C_1v98 | met on the schematic |
-| Move of out for 0.2 mV at the OTA input in one 1.8 us integrate phase of the search, gm*T/C of 100 or more | at least 20 | 23.779 | mV | ss_n40C_1v62 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Input-referred offset after calibration, worst of the mismatch run | at most 1 | 0.345 | mV | ss_125C_1v62 sample 26 | 0.02815 | 0.345 | met on the schematic |
+| Calibration done after enable | at most 20 | 16.754 | us | ss_n40C_1v62 sample 1 | 16.754 | 16.754 | met on the schematic |
+| 0.8 V output step into 2 pF, to within 1 mV, slower edge | at most 1.5 | 0.5571 | us | ss_125C_1v62 | 0.45837 | 0.5571 | met on the schematic |
+| OTA open-loop DC gain, least over the 0.8 V output range | at least 66 | 77.36 | dB | ss_125C_1v62 | 77.36 | 83.665 | met on the schematic |
+| Phase margin of the gain-of-4 loop | at least 55 | 88.476 | deg | ss_n40C_1v62 | 88.476 | 89.873 | met on the schematic |
+| Reference current change from 1.62 V to 1.98 V | at most 2 | 1.1912 | % | ss_n40C_1v62 | 0.60643 | 1.1912 | met on the schematic |
+| Reference within 2% of its final current after the supply ramp ends | at most 10 | 0.3075 | us | ss_n40C_1v62 tramp=1e-06 | 0 | 0.3075 | met on the schematic |
+| Channel power with its bias | at most 380 | 155.68 | uW | tt_027C_1v80 | 155.68 | 155.68 | met on the schematic |
+| Signed untrimmed offset over the trim half range; mean plus and minus three sigma within 0.75 covers four sigma and the mean | at least -0.75, at most 0.75 | -0.71152 |  | ff_125C_1v98, 3sigma of 30 samples | -0.71152 | 0.55999 | met on the schematic |
+| Whole channel, pixel to output, at typical | at least 3.96, at most 4.04 | 3.9986 |  | tt_027C_1v80 | 3.9986 | 3.9986 | met on the schematic |
+| Whole channel, pixel to output | at least 3.96, at most 4.04 | 3.9977 |  | ss_n40C_1v62 | 3.9977 | 3.9991 | met on the schematic |
+| Model against transistors, settled output after a 0.15 V input step | at most 2 |  | mV |  |  |  | not measured |
+| Self-checking bench of the trim search around the model | at most 0 |  |  |  |  |  | not measured |
+| Output bits unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Trim search after OpenROAD, worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Trim search after OpenROAD, worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Trim search after OpenROAD, routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
+| Output noise of gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded, estimated from .noise | at most 500 | 710.68 | uV | ff_125C_1v98 | 550.97 | 710.68 | missed on the schematic (stretch) |
+| Offset change, calibrated at 27 C and run at 125 C, worst of the mismatch run | at most 2 | 1.14 | mV | tt_027C_1v80 sample 21 | 0.029545 | 1.14 | met on the schematic (stretch) |
+| out within 20 mV of vref with S_rst open, so the phase margin is that of a working amplifier | at most 20 | 1.5795 | mV | ff_125C_1v98 | 0.2759 | 1.5795 | met on the schematic |
+| out within 20 mV of vref in the noise bench | at most 20 | 1.5796 | mV | ff_125C_1v98 | 0.2759 | 1.5796 | met on the schematic |
+| Least vds - vdsat of the output stack's sources and cascodes at 0.40 V and 1.26 V | at least 50 | 69.137 | mV | ss_125C_1v62 | 69.137 | 74.394 | met on the schematic |
+| Change of out over the last 50 ns of each reset phase of the search | at most 5 | 0.623 | mV | ss_125C_1v62 | 0.114 | 0.623 | met on the schematic |
+| Phase margin of the unity-gain reset loop | at least 55 | 71.546 | deg | ss_n40C_1v62 | 71.546 | 73.526 | met on the schematic |
+| Phase margin of the trim reference's own loop | at least 55 | 75.086 | deg | ff_125C_1v98 | 75.086 | 83.433 | met on the schematic |
+| Move of out for 0.2 mV at the OTA input in one 1.8 us integrate phase of the search, gm*T/C of 100 or more | at least 20 | 22.911 | mV | ss_n40C_1v62 | 22.911 | 30.045 | met on the schematic |
+| Slope of col through the read window, from S_rst opening to the sample of the signal level | at most 1 | 0.52889 | mV/us | ff_125C_1v98 sample 15 | 0.010444 | 0.52889 | met on the schematic |
+| Phase margin of the PMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 82.465 | deg | ff_125C_1v98 | 82.465 | 83.357 | met on the schematic |
+| Phase margin of the NMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 68.956 | deg | ff_125C_1v98 | 68.956 | 71.384 | met on the schematic |
+| out within 20 mV of vref in the booster bench, so the margins are those of a working amplifier | at most 20 | 1.5796 | mV | ff_125C_1v98 | 0.2759 | 1.5796 | met on the schematic |
 
-One channel run (power-up, calibration and a read, 21.6 us) takes 24.6 s at tt_027C_1v80 and 24.7 s at ss_n40C_1v62 when run alone with one thread (runs by hand on the sign-off's deck, 2026-12-25). The project's design review gives the runs behind each case.
+In that CI run one channel run (power-up, calibration and a read, 21.6 us) took 127 s at tt_027C_1v80 and 127 to 192 s over all runs, with eight runs side by side. The project's design review gives the runs behind each case, and the crossings of the specification's ranges.
 
 ## Using the channel
 
@@ -85,35 +89,57 @@ Calibration waits 20 cycles for the bias, then decides the six bits from the MSB
 
 To read a pixel, select the row and raise phi_rst, so that out sits at vref plus the trimmed offset while col holds the signal level. Then let phi_rst fall, wait at least 0.5 us, and reset the pixel. Out falls by four times the rise of col. Col must be static while out is sampled.
 
+## Drawn blocks
+
+The OTA and the trim DAC are drawn in Magic by one Tcl script each (layout/), with the kit's own device generators and explicit wires. `make layout` writes them to build/layout, and nothing drawn is committed. Every bench of the channel simulates both cells from their extracted layouts (capacitance only), while the other cells stay schematics.
+
+| Cell | Area | Layout | Own sign-off |
+|---|---|---|---|
+| ortrim_ota | 6576 um2 (40.9 by 160.8 um) | common-centroid input quad with dummy fingers at both ends; PMOS sources and NMOS sinks interdigitated, cascodes as matched pairs, every device in its own guard ring; metal3 spines beside the stack, inn and out on opposite sides | signoff/ortrim_ota.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, ota_dc_gain 77.4 to 83.7 dB on the drawn OTA, fault quad_dummy_on_inn caught by LVS) |
+| ortrim_trimdac | 30781 um2 (225.3 by 136.4 um) | one unit cell (sink and two switches) in an 11 by 11 array; each bit's units symmetric about the centre, the 13 bias diode units inside, a ring of 40 dummy units; trimp and trimn on metal4 branches, 78 fF each | signoff/ortrim_trimdac.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, dac_step_error 0.202 LSB at worst) |
+
+![ortrim_ota](doc/ortrim_ota.png) ![ortrim_trimdac](doc/ortrim_trimdac.png)
+
+Each configuration holds its cell alone, biased by bench devices at the current that the reference gives at that corner. The OTA's configuration holds ota_dc_gain on the drawn OTA; the DAC's adds the project's row dac_step_error, the worst step between adjacent codes in LSB over 30 samples at each corner (limit 0.5 LSB), which a missing or swapped unit fails. `make pictures` redraws the two PNGs from the built layouts.
+
 ## Building and testing
 
-The project needs ngspice with d_cosim and Icarus Verilog, xschem with the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines and judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen and KLayout with the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines and judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the schematics, compiles the trim search and runs the channel testbench at typical |
+| `make` | netlists the schematics, compiles the trim search and draws the two layouts |
+| `make sim` | all of that, then the channel testbench at typical |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | the short benches once at the five crossings of the specification's ranges (outside CI) |
+| `make pictures` | the layout PNGs in doc/ (outside CI) |
 
-`.ci/run` installs what the build uses and runs `make test`.
+`.ci/run` installs what the build uses and runs `make test`. The CI run of commit a8b91f3 took 4108 s on 8 cores and 427 processor minutes, beyond the 30 minutes that CI aims at; this stands in signoff/pending (ci_time).
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics; ortrim_trimdac and ortrim_trimref are written by the Tcl scripts beside them |
 | spice/ | ortrim_afe, hand-written SPICE above the leaf cells |
+| layout/ | the Magic scripts of the two drawn cells, and the script that draws their pictures |
 | rtl/ | the trim search and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one for each analysis (below) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | the project's own tests |
-| doc/ | design review and design notes |
+| benches/ | ngspice testbenches, one for each analysis (below), and two Tcl measurements with their own tests |
+| signoff/ | sign-off configurations, the locked limits, the pending list, and the crossing configuration (signoff/crossings, outside CI) |
+| tests/ | the project's own tests, their cases, and the planted faults (tests/faults) |
+| doc/ | design review, design notes and the layout pictures |
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| channel | 1 us supply ramp, pixel, column, ortrim_afe and the trim search in d_cosim; calibrates from cal_en at the ramp's end, then reads a pixel | cal_us, code, offset_mv (the larger of out with S_rst closed and a quarter of out after it opens), gain, power_uw, kick_mv, reset_residue_mv |
+| channel | 1 us supply ramp, pixel, column, ortrim_afe and the trim search in d_cosim; calibrates from cal_en at the ramp's end, then reads a pixel | cal_us, code, offset_mv (the larger of out with S_rst closed and a quarter of out after it opens), gain, power_uw, kick_mv, reset_residue_mv, col_slope_mv_us |
 | settle | ortrim_afe driven through 10 kOhm and 1 pF of column, 0.8 V steps down and up, then a 10 mV step | settle_us, overshoot_pct |
-| gain | OTA with its bias, output servoed to nine levels from 0.40 V to 1.20 V and to 1.26 V | gain_min_db, gain_cal_db, margin_min_mv, gm_us |
-| loop | gain-of-4 and unity-gain loops with 1 TOhm across Cf, and the trim reference's loop | pm_deg, pm_reset_deg, pm_trimref_deg, ugf_mhz, out_dc |
+| gain | OTA with its bias and the real trim DAC, output servoed to nine levels from 0.40 V to 1.20 V and to 1.26 V at code 32, and at 0.40, 0.80, 1.20 and 1.26 V at codes 0 and 63; stack margins from copies of the stack devices driven at the OTA's node voltages | gain_min_db, gain_cal_db, margin_min_mv |
+| loop | gain-of-4 and unity-gain loops with 1 TOhm across Cf and the real trim DAC at code 32, and the trim reference's loop | pm_deg, pm_reset_deg, pm_trimref_deg, ugf_mhz, out_dc |
+| booster | command (benches/booster.tcl): the OTA's simulated netlist with each booster output split from its cascode gates, in the gain-of-4 loop; voltage and current injection at the split | pm_pbooster_deg, pm_nbooster_deg, out_dc_error_mv |
 | iref | ortrim_iref into ortrim_cbias, ramps of 1 us and 1 ms, then 1.62 V to 1.98 V | startup_us, change_pct |
 | trim | OTA, DAC, trim reference and bias at codes 0, 31, 32 and 63 | offset_to_range (signed), lsb_mv, range_mv |
 | integrate | OTA, capacitors, switches and DAC through one reset and integrate phase of the search, with and without 0.2 mV at the input | step_mv, integration_gain |
-| noise | pixel follower, column and ortrim_afe amplifying, .noise from 1 Hz to 10 MHz (an estimate) | out_uv |
+| noise | pixel follower, column and ortrim_afe amplifying, .noise from 1 Hz to 10 MHz (an estimate), with each device group's share | out_uv (pixel reset device left out), follower_uv, ota_uv and the other groups |
 | drift | DC search for the code at the corner, the same code read at 125 C | drift_mv |
+| gain (signoff/ortrim_ota.toml, benches/ota_gain.sp) | the drawn OTA alone, biased by bench devices | gain_min_db |
+| dac (signoff/ortrim_trimdac.toml, benches/dac_steps.sp) | the drawn DAC alone at all 64 codes, idac and the folding-node level set per corner | step_error_lsb, lsb_na, half_na |
+
+benches/wire_caps.tcl sums the extracted capacitance of chosen nets (`tclsh benches/wire_caps.tcl build/extracted/ortrim_trimdac.spice trimp trimn`).

@@ -1,18 +1,7 @@
 #!/usr/bin/env tclsh
 # Booster loop margins of ortrim_ota
 
-# join continuation lines of a SPICE netlist
-proc join_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 # copy the OTA with each booster output split from the cascode gates that it drives
 # The copy is named ortrim_ota_open and gains the ports pgate pgate_load ngate ngate_load, so a

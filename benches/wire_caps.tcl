@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Wiring capacitance per net
 
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 # read a SPICE value with its scale letter
 # Letters after the scale are ignored, as in SPICE, so 3fF reads as 3f.
 proc spice_value {text} {
@@ -20,17 +22,7 @@ proc sum_caps {text nets} {
     set touched [dict create]
     foreach net $nets { dict set totals [string tolower $net] 0.0 }
 
-    # join continuation lines
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-
-    foreach line $lines {
+    foreach line [join_lines $text] {
         if {![regexp -nocase {^c} $line]} { continue }
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] < 4} { error "capacitor without a value: $line" }

@@ -4,28 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches booster.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass: $name"
-    } else {
-        incr ::failed
-        puts "FAIL: $name"
-    }
-}
-
-proc fails {name script pattern} {
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr ::passed
-        puts "pass: $name"
-    } else {
-        incr ::failed
-        puts "FAIL: $name (got: $message)"
-    }
-}
+source [file join $root tests check.tcl]
 
 # open the boosters of a known netlist
 set handle [open [file join $root tests cases booster_ota.spice]]

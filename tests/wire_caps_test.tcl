@@ -5,28 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root benches wire_caps.tcl]
 source $script
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass: $name"
-    } else {
-        incr ::failed
-        puts "FAIL: $name"
-    }
-}
-
-proc fails {name script pattern} {
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr ::passed
-        puts "pass: $name"
-    } else {
-        incr ::failed
-        puts "FAIL: $name (got: $message)"
-    }
-}
+source [file join $root tests check.tcl]
 
 proc femtofarads {totals net} {
     return [expr {[dict get $totals $net] * 1e15}]

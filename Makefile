@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CORNER ?= tt_027C_1v80
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout pictures sim crossings test clean
+.PHONY: all netlists rtl layout pictures sim sweep plots crossings test clean
 
 all: netlists rtl layout
 
@@ -43,8 +43,14 @@ build/ortrim_cal_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s ortrim_cal_cosim -o $@ $(RTL)
 
+# run the nominal channel alone, without the mismatch samples
 sim: all
-	signoff sim signoff/ortrim.toml channel --corner $(CORNER)
+	signoff sim signoff/ortrim.toml channel --corner $(CORNER) --samples 0
+
+# record calibrations and the transfer on the model, from the last sign-off run; CI does not
+SIGNOFF_RUN ?= build/signoff/ortrim
+sweep:
+	tclsh model/sweep.tcl $(SIGNOFF_RUN)
 
 # run the short benches once at the crossings of the specification's ranges; CI does not
 crossings: all

@@ -55,23 +55,6 @@ proc open_boosters {text} {
     return [join $body \n]
 }
 
-# read the figures that the deck echoes as "booster_figure NAME VALUE"
-proc read_figures {text names} {
-    set figures {}
-    foreach {all name value} [regexp -all -inline -line {^booster_figure (\S+) (\S+)$} $text] {
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "figure $name is not a number: $value"
-        }
-        dict set figures $name $value
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "figure $name missing from the simulation log"
-        }
-    }
-    return $figures
-}
-
 # write the testbench of the gain-of-4 loop with both boosters open
 proc write_deck {path header netlist opened} {
     set deck [open $path w]
@@ -181,21 +164,10 @@ proc main {} {
 
     set deck [file join $::env(SIGNOFF_DIR) booster.sp]
     write_deck $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $opened
-    # Start ngspice with the sign-off's own settings, so that it reads the kit's models alike.
-    set init [open [file join $::env(SIGNOFF_DIR) .spiceinit] w]
-    puts $init "set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    close $init
-    puts stderr "booster: running $deck"
-    cd $::env(SIGNOFF_DIR)
-    if {[catch {exec ngspice -b $deck 2>@1} log]} {
-        error "ngspice failed on $deck: [string range $log end-2000 end]"
-    }
-    set handle [open [file join $::env(SIGNOFF_DIR) booster.log] w]
-    puts $handle $log
-    close $handle
+    set log [run_ngspice $deck booster]
 
     set names {out_dc_error_mv pm_pbooster_deg ugf_pbooster_mhz pm_nbooster_deg ugf_nbooster_mhz}
-    set figures [read_figures $log $names]
+    set figures [read_figures $log booster_figure $names]
     foreach name $names {
         set value [dict get $figures $name]
         if {[string match ugf_* $name]} {

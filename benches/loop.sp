@@ -136,5 +136,7 @@ let dc_loop_db = gain1[0]
 echo "ugf_mhz = $&ugf_mhz"
 echo "ugf_reset_mhz = $&ugf_reset_mhz"
 echo "loop gain at 1 kHz $&dc_loop_db dB"
+* write the gain-of-4 loop gain for the datasheet plot
+wrdata loop_gain.txt gain1 phase1
 .endc
 .end

@@ -133,5 +133,7 @@ print total_uv reset_uv follower_uv select_uv colload_uv bias_uv reference_uv ot
 * Pixel reset noise is left out of the row, and the reset device stays in the circuit.
 let out_uv = sqrt(total_sq - reset_sq) * 1e6
 print out_uv
+* write the output spectrum for the datasheet plot
+wrdata noise_spectrum.txt noise1.onoise_spectrum
 .endc
 .end

@@ -63,5 +63,7 @@ meas tran out_min min v(out) from=12u to=13.95u
 let small_step_mv = (out_before - out_after) * 1e3
 let overshoot_pct = (out_after - out_min) / (out_before - out_after) * 100
 print small_step_mv overshoot_pct
+* write out for the datasheet plot
+wrdata settle_out.txt v(out)
 .endc
 .end

@@ -91,6 +91,8 @@ echo "dnl_msb_lsb = $&dnl_msb_lsb"
 echo "polarity = $&polarity"
 echo "trimref_ua = $&trimref_ua"
 echo "iref_ua = $&iref_ua"
+* write the offsets for the datasheet plot
+wrdata trim_offsets.txt offset0 offset31 offset32 offset63
 .endc
 
 .end

@@ -32,13 +32,13 @@ fails "no gate on ngate" {open_boosters ".subckt ortrim_ota a b\nXM1 a pgate b b
 # read figures from a log
 puts "test booster: reading figures"
 set log "Note: x\nbooster_figure pm_pbooster_deg 85.97\nbooster_figure ugf_pbooster_mhz 3.48943E+06\n"
-set figures [read_figures $log {pm_pbooster_deg ugf_pbooster_mhz}]
+set figures [read_figures $log booster_figure {pm_pbooster_deg ugf_pbooster_mhz}]
 check "known figure" {[dict get $figures pm_pbooster_deg] == 85.97}
 check "exponent kept" {[dict get $figures ugf_pbooster_mhz] == 3.48943e6}
-fails "missing figure" {read_figures $log {pm_nbooster_deg}} "figure pm_nbooster_deg missing*"
-fails "empty figure" {read_figures "booster_figure pm_nbooster_deg \n" {pm_nbooster_deg}} "figure pm_nbooster_deg missing*"
-fails "not a number" {read_figures "booster_figure pm_nbooster_deg NaN\n" {pm_nbooster_deg}} "*not a number*"
-fails "garbled figure" {read_figures "booster_figure pm_nbooster_deg nan(0x1)\n" {pm_nbooster_deg}} "*not a number*"
+fails "missing figure" {read_figures $log booster_figure {pm_nbooster_deg}} "figure pm_nbooster_deg missing*"
+fails "empty figure" {read_figures "booster_figure pm_nbooster_deg \n" booster_figure {pm_nbooster_deg}} "figure pm_nbooster_deg missing*"
+fails "not a number" {read_figures "booster_figure pm_nbooster_deg NaN\n" booster_figure {pm_nbooster_deg}} "*not a number*"
+fails "garbled figure" {read_figures "booster_figure pm_nbooster_deg nan(0x1)\n" booster_figure {pm_nbooster_deg}} "*not a number*"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

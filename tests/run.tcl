@@ -60,6 +60,10 @@ proc run_script {name path} {
 run_bench ortrim_cal_tb {rtl/ortrim_cal.sv tests/ortrim_cal_tb.sv}
 run_script booster_test tests/booster_test.tcl
 run_script wire_caps_test tests/wire_caps_test.tcl
+run_script flow_test tests/flow_test.tcl
+run_script logic_test tests/logic_test.tcl
+run_script model_test tests/model_test.tcl
+run_script sweep_test tests/sweep_test.tcl
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

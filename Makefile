@@ -52,6 +52,11 @@ SIGNOFF_RUN ?= build/signoff/ortrim
 sweep:
 	tclsh model/sweep.tcl $(SIGNOFF_RUN)
 
+# draw the datasheet's curves from their benches and the last sign-off run; CI does not
+plots: all
+	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y --no-install-recommends gnuplot-nox; }
+	tclsh doc/plots.tcl $(SIGNOFF_RUN)
+
 # run the short benches once at the crossings of the specification's ranges; CI does not
 crossings: all
 	signoff sim signoff/crossings/ortrim_crossings.toml gain loop trim integrate settle iref booster \

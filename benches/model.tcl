@@ -54,21 +54,64 @@ vhold outm 0 pwl(0 0 1u 1.2 6u 1.2 6.1u 0.6 8u 0.6 8.1u 0.9)
 vdiff inpm vref pwl(0 0 4u 0 4.01u 1m 5u 1m 5.01u -1m 6u -1m 6.01u 1m 7u 1m 7.01u -1m 8u -1m 8.1u 0.3 9u 0.3 9.1u -0.3 10u -0.3 10.1u 0)
 vinput innm vref pwl(0 0 10.3u 0 10.5u 10m)
 
-* OTA in unity gain at codes 32, 31, 0 and 63, then 32 with the half-LSB cell
-xotao vdd vss vref outo outo trimpo trimno ncrs ncas pcas pcrs ortrim_ota
-xtrimrefo vdd vss vref ncrs idaco ortrim_trimref
-xtrimdaco vdd vss idaco trim5o trim4o trim3o trim2o trim1o trim0o halfo trimpo trimno ortrim_trimdac
-cloado outo 0 2p
-vbit5 level5 0 pwl(0 0 1u {vdd} 5u {vdd} 5.01u 0 7u 0 7.01u {vdd})
-vbit4 level4 0 pwl(0 0 5u 0 5.01u {vdd} 6u {vdd} 6.01u 0 7u 0 7.01u {vdd} 8u {vdd} 8.01u 0)
-vhalf levelh 0 pwl(0 0 8u 0 8.01u {vdd})
-xbuf5o level5 vss vss vdd vdd trim5o sky130_fd_sc_hd__buf_2
-xbuf4o level4 vss vss vdd vdd trim4o sky130_fd_sc_hd__buf_2
-xbuf3o level4 vss vss vdd vdd trim3o sky130_fd_sc_hd__buf_2
-xbuf2o level4 vss vss vdd vdd trim2o sky130_fd_sc_hd__buf_2
-xbuf1o level4 vss vss vdd vdd trim1o sky130_fd_sc_hd__buf_2
-xbuf0o level4 vss vss vdd vdd trim0o sky130_fd_sc_hd__buf_2
-xbufho levelh vss vss vdd vdd halfo sky130_fd_sc_hd__buf_2
+* OTA in unity gain at codes 0, 31, 32 and 63, and 32 with the half-LSB cell
+* Each code has its own copy from the start. A code change kicks the DAC's gate line, which then
+* takes microseconds to recover. A copy stepped through the codes read the LSB 1.6 % high and the half
+* step 14 % high at tt.
+xota0 vdd vss vref out0 out0 trimp0 trimn0 ncrs ncas pcas pcrs ortrim_ota
+xtrimref0 vdd vss vref ncrs idac0 ortrim_trimref
+xtrimdac0 vdd vss idac0 msb0 rest0 rest0 rest0 rest0 rest0 half0 trimp0 trimn0 ortrim_trimdac
+cload0 out0 0 2p
+vmsb0 msbsrc0 0 pwl(0 0 1u 0)
+vrest0 restsrc0 0 pwl(0 0 1u 0)
+vhalf0 halfsrc0 0 pwl(0 0 1u 0)
+xbufmsb0 msbsrc0 vss vss vdd vdd msb0 sky130_fd_sc_hd__buf_2
+xbufrest0 restsrc0 vss vss vdd vdd rest0 sky130_fd_sc_hd__buf_2
+xbufhalf0 halfsrc0 vss vss vdd vdd half0 sky130_fd_sc_hd__buf_2
+
+xota31 vdd vss vref out31 out31 trimp31 trimn31 ncrs ncas pcas pcrs ortrim_ota
+xtrimref31 vdd vss vref ncrs idac31 ortrim_trimref
+xtrimdac31 vdd vss idac31 msb31 rest31 rest31 rest31 rest31 rest31 half31 trimp31 trimn31 ortrim_trimdac
+cload31 out31 0 2p
+vmsb31 msbsrc31 0 pwl(0 0 1u 0)
+vrest31 restsrc31 0 pwl(0 0 1u {vdd})
+vhalf31 halfsrc31 0 pwl(0 0 1u 0)
+xbufmsb31 msbsrc31 vss vss vdd vdd msb31 sky130_fd_sc_hd__buf_2
+xbufrest31 restsrc31 vss vss vdd vdd rest31 sky130_fd_sc_hd__buf_2
+xbufhalf31 halfsrc31 vss vss vdd vdd half31 sky130_fd_sc_hd__buf_2
+
+xota32 vdd vss vref out32 out32 trimp32 trimn32 ncrs ncas pcas pcrs ortrim_ota
+xtrimref32 vdd vss vref ncrs idac32 ortrim_trimref
+xtrimdac32 vdd vss idac32 msb32 rest32 rest32 rest32 rest32 rest32 half32 trimp32 trimn32 ortrim_trimdac
+cload32 out32 0 2p
+vmsb32 msbsrc32 0 pwl(0 0 1u {vdd})
+vrest32 restsrc32 0 pwl(0 0 1u 0)
+vhalf32 halfsrc32 0 pwl(0 0 1u 0)
+xbufmsb32 msbsrc32 vss vss vdd vdd msb32 sky130_fd_sc_hd__buf_2
+xbufrest32 restsrc32 vss vss vdd vdd rest32 sky130_fd_sc_hd__buf_2
+xbufhalf32 halfsrc32 vss vss vdd vdd half32 sky130_fd_sc_hd__buf_2
+
+xota63 vdd vss vref out63 out63 trimp63 trimn63 ncrs ncas pcas pcrs ortrim_ota
+xtrimref63 vdd vss vref ncrs idac63 ortrim_trimref
+xtrimdac63 vdd vss idac63 msb63 rest63 rest63 rest63 rest63 rest63 half63 trimp63 trimn63 ortrim_trimdac
+cload63 out63 0 2p
+vmsb63 msbsrc63 0 pwl(0 0 1u {vdd})
+vrest63 restsrc63 0 pwl(0 0 1u {vdd})
+vhalf63 halfsrc63 0 pwl(0 0 1u 0)
+xbufmsb63 msbsrc63 vss vss vdd vdd msb63 sky130_fd_sc_hd__buf_2
+xbufrest63 restsrc63 vss vss vdd vdd rest63 sky130_fd_sc_hd__buf_2
+xbufhalf63 halfsrc63 vss vss vdd vdd half63 sky130_fd_sc_hd__buf_2
+
+xotah vdd vss vref outh outh trimph trimnh ncrs ncas pcas pcrs ortrim_ota
+xtrimrefh vdd vss vref ncrs idach ortrim_trimref
+xtrimdach vdd vss idach msbh resth resth resth resth resth halfh trimph trimnh ortrim_trimdac
+cloadh outh 0 2p
+vmsbh msbsrch 0 pwl(0 0 1u {vdd})
+vresth restsrch 0 pwl(0 0 1u 0)
+vhalfh halfsrch 0 pwl(0 0 1u {vdd})
+xbufmsbh msbsrch vss vss vdd vdd msbh sky130_fd_sc_hd__buf_2
+xbufresth restsrch vss vss vdd vdd resth sky130_fd_sc_hd__buf_2
+xbufhalfh halfsrch vss vss vdd vdd halfh sky130_fd_sc_hd__buf_2
 
 * capacitors on sum, with both switches open, stepped from col, out and sum in turn
 * Each step takes 0.2 us, because a 10 ns step lost 0.8 % of its charge at the 5 ns time step.
@@ -110,7 +153,7 @@ vrefi refi 0 pwl(0 0 1u 1.2)
 
 .control
 set num_threads=1
-save v(vref) v(outo) i(vhold) i(vinput) i(vsumc) v(outl) v(sumi)
+save v(vref) v(out0) v(out31) v(out32) v(out63) v(outh) i(vhold) i(vinput) i(vsumc) v(outl) v(sumi)
 tran 1n 11u 0 5n
 
 * transconductance and the input at zero output current, at 1.2 V and 0.6 V out
@@ -129,12 +172,10 @@ meas tran slew_fall find i(vhold) at=9.95u
 meas tran input_charge integ i(vinput) from=10.25u to=10.95u
 
 * offsets at the codes
-let offset = v(outo) - v(vref)
-meas tran offset32 find offset at=4.95u
-meas tran offset31 find offset at=5.95u
-meas tran offset0 find offset at=6.95u
-meas tran offset63 find offset at=7.95u
-meas tran offset32h find offset at=8.95u
+foreach code 0 31 32 63 h
+  let offset = v(out$code) - v(vref)
+  meas tran offset$code find offset at=10.95u
+end
 
 * capacitances from the charge of each step
 meas tran cs_charge integ i(vsumc) from=4.25u to=4.95u
@@ -160,7 +201,7 @@ let ct = cs + cf + cin
 let load = tau * gm * cf / ct - cf * (cs + cin) / ct
 let offset_untrimmed = (offset31 + offset32) / 2
 let lsb = (offset63 - offset0) / 63
-let half_step = offset32h - offset32
+let half_step = offseth - offset32
 let injection = (sum_open - sum_closed) * abs(sum_charge) / 0.1
 let slew_rise = abs(slew_rise)
 let slew_fall = abs(slew_fall)
@@ -247,7 +288,7 @@ proc run_model {folder root parameters} {
     set image [file join $folder model_step.vvp]
     set sources [list [file join $root model ortrim_channel.sv] [file join $root benches model_step.sv]]
     puts stderr "model: compiling the model"
-    if {[catch {exec iverilog -g2012 -s ortrim_model_step {*}$overrides -o $image {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root model] -s ortrim_model_step {*}$overrides -o $image {*}$sources 2>@1} message]} {
         error "the model does not compile: $message"
     }
     puts stderr "model: running the model"

@@ -101,7 +101,7 @@ proc run_corner {folder parameters offsets} {
     set image [file join $folder sweep.vvp]
     set sources [list [file join $root rtl ortrim_cal.sv] [file join $root model ortrim_channel.sv] \
         [file join $root model ortrim_sweep_tb.sv]]
-    if {[catch {exec iverilog -g2012 -s ortrim_sweep_tb {*}$overrides -o $image {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root model] -s ortrim_sweep_tb {*}$overrides -o $image {*}$sources 2>@1} message]} {
         error "the sweep testbench does not compile: $message"
     }
     if {[catch {exec vvp -n $image +offsets=$path 2>@1} log]} {

@@ -10,6 +10,27 @@ set parameter_names {
     GAIN GM SLEW_RISE SLEW_FALL TAU CS CF CIN LOAD OFFSET LSB HALF_STEP INJECTION
 }
 
+# write the OTA in unity gain at codes 0, 31, 32 and 63, and at 32 with the half-LSB cell
+# Each code has its own copy from the start. A code change kicks the DAC's gate line, which then
+# takes microseconds to recover. A copy stepped through the codes read the LSB 1.6 % high and the half
+# step 14 % high at tt.
+proc unity_copies {} {
+    set lines {}
+    foreach {name msb rest half} {0 0 0 0  31 0 1 0  32 1 0 0  63 1 1 0  h 1 0 1} {
+        lappend lines "xota$name vdd vss vref out$name out$name trimp$name trimn$name ncrs ncas pcas pcrs ortrim_ota"
+        lappend lines "xtrimref$name vdd vss vref ncrs idac$name ortrim_trimref"
+        lappend lines "xtrimdac$name vdd vss idac$name msb$name [lrepeat 5 rest$name] half$name trimp$name trimn$name ortrim_trimdac"
+        lappend lines "cload$name out$name 0 2p"
+        foreach {bit level} [list msb $msb rest $rest half $half] {
+            set high [expr {$level ? "{vdd}" : "0"}]
+            lappend lines "v$bit$name ${bit}src$name 0 pwl(0 0 1u $high)"
+            lappend lines "xbuf$bit$name ${bit}src$name vss vss vdd vdd $bit$name sky130_fd_sc_hd__buf_2"
+        }
+        lappend lines ""
+    }
+    return "* OTA in unity gain at each code\n[join $lines \n]"
+}
+
 # write the block runs: OTA, trim DAC, capacitors and switch, each with the kit's bias
 # One transient from a supply ramp steps every block through its phases. An operating point of the
 # boosted OTA needs source stepping that takes half a minute for each point, where the transient
@@ -52,67 +73,9 @@ xtrimrefm vdd vss vref ncrs idacm ortrim_trimref
 xtrimdacm vdd vss idacm trim5 trim4 trim3 trim2 trim1 trim0 half trimpm trimnm ortrim_trimdac
 vhold outm 0 pwl(0 0 1u 1.2 6u 1.2 6.1u 0.6 8u 0.6 8.1u 0.9)
 vdiff inpm vref pwl(0 0 4u 0 4.01u 1m 5u 1m 5.01u -1m 6u -1m 6.01u 1m 7u 1m 7.01u -1m 8u -1m 8.1u 0.3 9u 0.3 9.1u -0.3 10u -0.3 10.1u 0)
-vinput innm vref pwl(0 0 10.3u 0 10.5u 10m)
-
-* OTA in unity gain at codes 0, 31, 32 and 63, and 32 with the half-LSB cell
-* Each code has its own copy from the start. A code change kicks the DAC's gate line, which then
-* takes microseconds to recover. A copy stepped through the codes read the LSB 1.6 % high and the half
-* step 14 % high at tt.
-xota0 vdd vss vref out0 out0 trimp0 trimn0 ncrs ncas pcas pcrs ortrim_ota
-xtrimref0 vdd vss vref ncrs idac0 ortrim_trimref
-xtrimdac0 vdd vss idac0 msb0 rest0 rest0 rest0 rest0 rest0 half0 trimp0 trimn0 ortrim_trimdac
-cload0 out0 0 2p
-vmsb0 msbsrc0 0 pwl(0 0 1u 0)
-vrest0 restsrc0 0 pwl(0 0 1u 0)
-vhalf0 halfsrc0 0 pwl(0 0 1u 0)
-xbufmsb0 msbsrc0 vss vss vdd vdd msb0 sky130_fd_sc_hd__buf_2
-xbufrest0 restsrc0 vss vss vdd vdd rest0 sky130_fd_sc_hd__buf_2
-xbufhalf0 halfsrc0 vss vss vdd vdd half0 sky130_fd_sc_hd__buf_2
-
-xota31 vdd vss vref out31 out31 trimp31 trimn31 ncrs ncas pcas pcrs ortrim_ota
-xtrimref31 vdd vss vref ncrs idac31 ortrim_trimref
-xtrimdac31 vdd vss idac31 msb31 rest31 rest31 rest31 rest31 rest31 half31 trimp31 trimn31 ortrim_trimdac
-cload31 out31 0 2p
-vmsb31 msbsrc31 0 pwl(0 0 1u 0)
-vrest31 restsrc31 0 pwl(0 0 1u {vdd})
-vhalf31 halfsrc31 0 pwl(0 0 1u 0)
-xbufmsb31 msbsrc31 vss vss vdd vdd msb31 sky130_fd_sc_hd__buf_2
-xbufrest31 restsrc31 vss vss vdd vdd rest31 sky130_fd_sc_hd__buf_2
-xbufhalf31 halfsrc31 vss vss vdd vdd half31 sky130_fd_sc_hd__buf_2
-
-xota32 vdd vss vref out32 out32 trimp32 trimn32 ncrs ncas pcas pcrs ortrim_ota
-xtrimref32 vdd vss vref ncrs idac32 ortrim_trimref
-xtrimdac32 vdd vss idac32 msb32 rest32 rest32 rest32 rest32 rest32 half32 trimp32 trimn32 ortrim_trimdac
-cload32 out32 0 2p
-vmsb32 msbsrc32 0 pwl(0 0 1u {vdd})
-vrest32 restsrc32 0 pwl(0 0 1u 0)
-vhalf32 halfsrc32 0 pwl(0 0 1u 0)
-xbufmsb32 msbsrc32 vss vss vdd vdd msb32 sky130_fd_sc_hd__buf_2
-xbufrest32 restsrc32 vss vss vdd vdd rest32 sky130_fd_sc_hd__buf_2
-xbufhalf32 halfsrc32 vss vss vdd vdd half32 sky130_fd_sc_hd__buf_2
-
-xota63 vdd vss vref out63 out63 trimp63 trimn63 ncrs ncas pcas pcrs ortrim_ota
-xtrimref63 vdd vss vref ncrs idac63 ortrim_trimref
-xtrimdac63 vdd vss idac63 msb63 rest63 rest63 rest63 rest63 rest63 half63 trimp63 trimn63 ortrim_trimdac
-cload63 out63 0 2p
-vmsb63 msbsrc63 0 pwl(0 0 1u {vdd})
-vrest63 restsrc63 0 pwl(0 0 1u {vdd})
-vhalf63 halfsrc63 0 pwl(0 0 1u 0)
-xbufmsb63 msbsrc63 vss vss vdd vdd msb63 sky130_fd_sc_hd__buf_2
-xbufrest63 restsrc63 vss vss vdd vdd rest63 sky130_fd_sc_hd__buf_2
-xbufhalf63 halfsrc63 vss vss vdd vdd half63 sky130_fd_sc_hd__buf_2
-
-xotah vdd vss vref outh outh trimph trimnh ncrs ncas pcas pcrs ortrim_ota
-xtrimrefh vdd vss vref ncrs idach ortrim_trimref
-xtrimdach vdd vss idach msbh resth resth resth resth resth halfh trimph trimnh ortrim_trimdac
-cloadh outh 0 2p
-vmsbh msbsrch 0 pwl(0 0 1u {vdd})
-vresth restsrch 0 pwl(0 0 1u 0)
-vhalfh halfsrch 0 pwl(0 0 1u {vdd})
-xbufmsbh msbsrch vss vss vdd vdd msbh sky130_fd_sc_hd__buf_2
-xbufresth restsrch vss vss vdd vdd resth sky130_fd_sc_hd__buf_2
-xbufhalfh halfsrch vss vss vdd vdd halfh sky130_fd_sc_hd__buf_2
-
+vinput innm vref pwl(0 0 10.3u 0 10.5u 10m)}
+    puts $deck [unity_copies]
+    puts $deck {
 * capacitors on sum, with both switches open, stepped from col, out and sum in turn
 * Each step takes 0.2 us, because a 10 ns step lost 0.8 % of its charge at the 5 ns time step.
 xcapsc colc sumc outc ortrim_caps

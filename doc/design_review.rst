@@ -9,9 +9,11 @@ review of the landed channel on the schematic, with a clean-clone CI run, the sh
 crossings and the channel bench with another mismatch seed. Every fix is in the design, and the last
 column names the test or run that covers each case, with its result.
 
-"Sign-off run" is `signoff run signoff/ortrim.toml` in the CI run of commit a8b91f3 on a clean clone,
-2026-12-25 16:59 to 18:07 UTC, with ortrim_ota and ortrim_trimdac simulated from their extracted layouts and every other cell
-from its schematic. "Runs by hand" are listed below the table.
+"Sign-off run" is `signoff run signoff/ortrim.toml` in the CI run of commit 4475618 on a clean clone,
+2026-12-25 20:45 to 21:16 UTC, with ortrim_ota and ortrim_trimdac simulated from their extracted layouts and
+every other cell from its schematic. Its figures for the rows that the CI run of commit a8b91f3 also had
+(2026-12-25 16:59 to 18:07 UTC) are the same to the last printed digit. "Runs by hand" are listed below
+the table.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +28,7 @@ from its schematic. "Runs by hand" are listed below the table.
      - A keep-or-clear search leaves up to one LSB, and with Iu mirrored from the constant-gm reference the LSB grows with temperature, so residual and range miss at the hot and cold ends.
      - Blocks offset_after_cal and trim_range
      - Half-LSB cell on during the search, in the polarity that keeps the nearest code. ortrim_trimref sets Iu from vref over a res_high_po resistor matched to the reference's.
-     - Trim bench at every corner (sign-off run): LSB 0.38 to 0.48 mV and half range 11.9 to 15.1 mV over the 30-sample runs. offset_after_cal at all four corners: worst 0.345 mV (ss_125C_1v62 sample 26). The Icarus test of ortrim_cal sweeps the offset over 30 LSB of both signs in 0.05 LSB steps with a behavioural comparator; the logic bench around the model is not built yet (signoff/pending: logic_bench).
+     - Trim bench at every corner (sign-off run): LSB 0.38 to 0.48 mV and half range 11.9 to 15.1 mV over the 30-sample runs. offset_after_cal at all four corners: worst 0.345 mV (ss_125C_1v62 sample 26). The logic bench calibrates the model over -33 to +33 LSB in 0.05 LSB steps at LSB 0.37 and 0.47 mV and integration gains 110 and 155, with a 5 mV latch offset of either sign: 5,284 calibrations, 0 failures on the RTL and on the routed netlist (sign-off run, rows logic_bench and flow_gate_logic). `make sweep` on the model from the sign-off run: 2,000 drawn offsets at each corner, every residual within 0.221 mV (doc/sweep).
    * - DR-2
      - pfet_01v8 needs about 1.27 V of Vsg at ss, -40 C: PCAS near 0.1 V and a transmission gate at 1.2 V with both devices off.
      - Blocks ota_dc_gain and the switches
@@ -61,7 +63,7 @@ from its schematic. "Runs by hand" are listed below the table.
      - The CI time budget left out the drift bench and the faults.
      - Risks the 30-minute CI aim
      - The plan's CI table; faults aimed at short benches only; the drift bench finds its code by a DC search instead of two transients (note: drift bench and a second transient).
-     - The CI run of commit a8b91f3 took 4108 s on 8 cores and 427 processor minutes, against 30 minutes aimed at, because each extracted channel run takes 127 to 192 s with eight side by side (66 s for the all-schematic channel of commit 2f6cc0e on the same machine). Listed in signoff/pending as ci_time. The faults are aimed at the gain bench and at LVS (124 s and 4 s in that run).
+     - The CI run of commit 4475618 took 1859 s on 8 cores and 203 processor minutes, against 30 minutes aimed at (the CI run of commit a8b91f3 took 4108 s and 427 processor minutes for less work on a busier machine). Listed in signoff/pending as ci_time. The four faults of the channel are aimed at the gain, model and logic benches (307 s together in that run), and the OTA's at LVS (4 s).
    * - DR-9
      - gm*T/C was 93 against the 100 that the search budget takes.
      - Minor, adds to DR-1
@@ -101,7 +103,7 @@ from its schematic. "Runs by hand" are listed below the table.
      - The trim DAC's gate line (about 8 pF) was charged by the 0.55 uA unit current alone and took about 8 us after the ramp, so the first decisions saw a wrong LSB (found in the first channel runs).
      - Blocks offset_after_cal
      - A follower charger on the gate line that turns itself off near the final level (note: trim DAC gate line after power-up).
-     - Channel bench at the four corners and samples: codes 14 to 46, offset_after_cal worst 0.345 mV (sign-off run).
+     - Channel bench at the four corners and samples: codes 14 to 46, offset_after_cal worst 0.345 mV (sign-off run). After a code change the gate line is kicked and recovers with a time constant of about 1.2 us, which the model bench found and now avoids (note: trim codes stepped in one block run); the channel figures include it.
    * - DR-17
      - The plain folded cascode reached only 52 to 55 dB with 50 mV of margin, because the PMOS sources and cascodes work near the knee (found in design).
      - Blocks ota_dc_gain
@@ -180,4 +182,4 @@ parameter changed as stated:
 - Trim, tt_027C_1v80, the 30 samples with ``added_offset=3m`` (DR-6).
 
 Those earlier runs were made on the circuits before the changes of DR-18 to DR-24 and were not
-repeated. Not run yet: the logic bench around the model and its sweep (DR-1).
+repeated.

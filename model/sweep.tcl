@@ -113,10 +113,11 @@ proc run_corner {folder parameters offsets} {
 # record every corner
 proc main {arguments} {
     global root corners parameter_names draws seed limit_mv
-    set run [file join $root build signoff ortrim]
+    set label build/signoff/ortrim
     if {[llength $arguments] > 0} {
-        set run [lindex $arguments 0]
+        set label [lindex $arguments 0]
     }
+    set run [file join $root $label]
     set values_path [file join $run spec values.csv]
     if {![file readable $values_path]} {
         error "no sign-off figures at $values_path; run signoff first or name a run folder"
@@ -189,7 +190,7 @@ proc main {arguments} {
     set handle [open [file join $folder README.md] w]
     puts $handle "# Calibration records on the model"
     puts $handle ""
-    puts $handle "This file and the two CSV files beside it are written by model/sweep.tcl (`make sweep`). Each corner's model takes its parameters from the model bench of the sign-off run in `[file tail [file dirname $run]]/[file tail $run]` (values.csv dated [clock format [file mtime $values_path] -format {%Y-%m-%d %H:%M} -gmt 1] UTC), and $draws untrimmed offsets are drawn with seed $seed from that run's trim_range mean and sigma at the corner. A calibration fails when the residual offset read with S_rst closed exceeds $limit_mv mV or cal_done does not rise. The transfer ramps col by 0.2 V after a reset, so out falls by 0.8 V."
+    puts $handle "This file and the two CSV files beside it are written by model/sweep.tcl (`make sweep`). Each corner's model takes its parameters from the model bench of the sign-off run in `$label` (values.csv dated [clock format [file mtime $values_path] -format {%Y-%m-%d %H:%M} -gmt 1] UTC), and $draws untrimmed offsets are drawn with seed $seed from that run's trim_range mean and sigma at the corner. A calibration fails when the residual offset read with S_rst closed exceeds $limit_mv mV or cal_done does not rise. The transfer ramps col by 0.2 V after a reset, so out falls by 0.8 V."
     puts $handle ""
     puts $handle "| Corner | Mean (mV) | Sigma (mV) | Worst residual (mV) | Failures | Gain | Output swing (V) | Nonlinearity (mV) |"
     puts $handle "|---|---|---|---|---|---|---|---|"

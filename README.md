@@ -22,7 +22,7 @@ Ortrim is the column readout channel of an automotive camera sensor on SKY130. A
 
 ## Results
 
-From `signoff run signoff/ortrim.toml` in the CI run of commit a8b91f3 on a clean clone, 2026-12-25 16:59 to 18:07 UTC, copied from its spec/table.md. ortrim_ota and ortrim_trimdac are simulated from their extracted layouts (capacitance only), every other cell from its schematic, which is why the sign-off calls each status "on the schematic". Corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, with 30 mismatch samples (seed fixed by the sign-off) where a row takes them. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The run ended SIGNOFF OPEN: the rows marked not measured belong to parts not built yet, and they and the missed stretch row are on the pending list.
+From `signoff run signoff/ortrim.toml` in the CI run of commit 4475618 on a clean clone, 2026-12-25 20:45 to 21:16 UTC, copied from its spec/table.md. It ended SIGNOFF PASS, and so did the configurations of the two drawn cells. ortrim_ota and ortrim_trimdac are simulated from their extracted layouts (capacitance only), every other cell from its schematic, which is why the sign-off calls each status "on the schematic". The model, logic and flow rows come from the project's own command benches. Corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, with 30 mismatch samples (seed fixed by the sign-off) where a row takes them. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. It is a stretch row, missed at every corner and listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,12 +37,12 @@ From `signoff run signoff/ortrim.toml` in the CI run of commit a8b91f3 on a clea
 | Signed untrimmed offset over the trim half range; mean plus and minus three sigma within 0.75 covers four sigma and the mean | at least -0.75, at most 0.75 | -0.71152 |  | ff_125C_1v98, 3sigma of 30 samples | -0.71152 | 0.55999 | met on the schematic |
 | Whole channel, pixel to output, at typical | at least 3.96, at most 4.04 | 3.9986 |  | tt_027C_1v80 | 3.9986 | 3.9986 | met on the schematic |
 | Whole channel, pixel to output | at least 3.96, at most 4.04 | 3.9977 |  | ss_n40C_1v62 | 3.9977 | 3.9991 | met on the schematic |
-| Model against transistors, settled output after a 0.15 V input step | at most 2 |  | mV |  |  |  | not measured |
-| Self-checking bench of the trim search around the model | at most 0 |  |  |  |  |  | not measured |
-| Output bits unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Trim search after OpenROAD, worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Trim search after OpenROAD, worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Trim search after OpenROAD, routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
+| Model against transistors, settled output after a 0.15 V input step | at most 2 | 0.32548 | mV | ff_125C_1v98 | 0.049756 | 0.32548 | met on the schematic |
+| Self-checking bench of the trim search around the model | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+| Output bits unknown after reset, in Icarus | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+| Trim search after OpenROAD, worst setup slack at the slow and fast corners, 5% derate | at least 0 | 4.326 | ns | tt_027C_1v80 | 4.326 | 4.326 | met |
+| Trim search after OpenROAD, worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22471 | ns | tt_027C_1v80 | 0.22471 | 0.22471 | met |
+| Trim search after OpenROAD, routing and antenna violations | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
 | Output noise of gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded, estimated from .noise | at most 500 | 710.68 | uV | ff_125C_1v98 | 550.97 | 710.68 | missed on the schematic (stretch) |
 | Offset change, calibrated at 27 C and run at 125 C, worst of the mismatch run | at most 2 | 1.14 | mV | tt_027C_1v80 sample 21 | 0.029545 | 1.14 | met on the schematic (stretch) |
 | out within 20 mV of vref with S_rst open, so the phase margin is that of a working amplifier | at most 20 | 1.5795 | mV | ff_125C_1v98 | 0.2759 | 1.5795 | met on the schematic |
@@ -53,41 +53,17 @@ From `signoff run signoff/ortrim.toml` in the CI run of commit a8b91f3 on a clea
 | Phase margin of the trim reference's own loop | at least 55 | 75.086 | deg | ff_125C_1v98 | 75.086 | 83.433 | met on the schematic |
 | Move of out for 0.2 mV at the OTA input in one 1.8 us integrate phase of the search, gm*T/C of 100 or more | at least 20 | 22.911 | mV | ss_n40C_1v62 | 22.911 | 30.045 | met on the schematic |
 | Slope of col through the read window, from S_rst opening to the sample of the signal level | at most 1 | 0.52889 | mV/us | ff_125C_1v98 sample 15 | 0.010444 | 0.52889 | met on the schematic |
+| Sampling over feedback capacitance on sum, with both switches open, as the model bench measures it for the model | at least 3.98, at most 4.02 | 4.0023 |  | ff_125C_1v98 | 4.0003 | 4.0023 | met on the schematic |
+| Self-checking bench of the trim search around the model, on the flow's routed netlist with the kit's cell models | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
 | Phase margin of the PMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 82.465 | deg | ff_125C_1v98 | 82.465 | 83.357 | met on the schematic |
 | Phase margin of the NMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 68.956 | deg | ff_125C_1v98 | 68.956 | 71.384 | met on the schematic |
 | out within 20 mV of vref in the booster bench, so the margins are those of a working amplifier | at most 20 | 1.5796 | mV | ff_125C_1v98 | 0.2759 | 1.5796 | met on the schematic |
 
-In that CI run one channel run (power-up, calibration and a read, 21.6 us) took 127 s at tt_027C_1v80 and 127 to 192 s over all runs, with eight runs side by side. The project's design review gives the runs behind each case, and the crossings of the specification's ranges.
+In that CI run the whole of `make test` took 1859 s on 8 cores and 203 processor minutes. The project's design review gives the runs behind each case, and the crossings of the specification's ranges.
 
 ## Using the channel
 
-The analog front end `ortrim_afe` (spice/ortrim_afe.spice) contains every analog block but the pixel. The trim search `ortrim_cal` (rtl/ortrim_cal.sv) sequences it.
-
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| vdd, vss | supply | 1.62 V to 1.98 V | channel supply |
-| col | inout | about vdd - 0.9 V at pixel reset | column line, carries the 5 uA column load |
-| out | output | 0.40 V to 1.26 V | amplifier output into the 2 pF of the column ADC |
-| vref | input | 1.20 V | reset level of out, from the chip's reference |
-| sw_rst, sw_cal | input | CMOS at vdd | close S_rst and S_cal while high |
-| cmp_clk | input | CMOS at vdd | strobes the latch on its rising edge |
-| half, trim5 to trim0 | input | CMOS at vdd | trim code and the half-LSB cell |
-| cmp_q | output | CMOS at vdd | high when out was above vref at the last strobe |
-
-| Logic port | Direction | Function |
-|---|---|---|
-| clk | input | 10 MHz |
-| rst_n | input | asynchronous reset, active low; the code returns to 100000 |
-| cal_en | input | a rising edge, sampled by clk, starts a calibration; high when rst_n is released counts as one |
-| phi_rst | input | outside calibration, sw_rst follows it through gates alone |
-| cmp_q | input | latch decision |
-| trim[5:0], half | output | trim code, held after calibration |
-| sw_rst, sw_cal, cmp_clk | output | switch and latch controls; S_rst and S_cal break before they make |
-| cal_busy, cal_done | output | calibration running; calibration finished with the code held |
-
-Calibration waits 20 cycles for the bias, then decides the six bits from the MSB, each in 4 cycles of reset, 18 of open-loop integration and 2 of strobe, with the half-LSB cell on. It ends 167 cycles (16.7 us) after the clock edge that samples cal_en. The pixel row must be deselected during calibration, and cal_en may be raised as soon as the supply ramp ends.
-
-To read a pixel, select the row and raise phi_rst, so that out sits at vref plus the trimmed offset while col holds the signal level. Then let phi_rst fall, wait at least 0.5 us, and reset the pixel. Out falls by four times the rise of col. Col must be static while out is sampled.
+The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, the calibration and read sequences with their timing, the electrical characteristics over the corners and the mismatch run, the real-number model with its parameters, the logic after OpenROAD, and the main curves. The analog front end `ortrim_afe` (spice/ortrim_afe.spice) contains every analog block but the pixel, and the trim search `ortrim_cal` (rtl/ortrim_cal.sv) sequences it. The model of the channel for chip-level simulation is model/ortrim_channel.sv.
 
 ## Drawn blocks
 
@@ -104,17 +80,19 @@ Each configuration holds its cell alone, biased by bench devices at the current 
 
 ## Building and testing
 
-The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen and KLayout with the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines and judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen and KLayout with the sky130A PDK under `$PDK_ROOT`, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` for the trim search's flow, gnuplot for `make plots`, and the sign-off command `signoff`, which is installed on the design machines and judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, compiles the trim search and draws the two layouts |
-| `make sim` | all of that, then the channel testbench at typical |
+| `make sim` | all of that, then the nominal channel testbench at typical, without the mismatch samples (63 s once the build is done) |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | the short benches once at the five crossings of the specification's ranges (outside CI) |
+| `make sweep` | calibrations of 2,000 drawn offsets and the output transfer at each corner on the model, from the last sign-off run, into doc/sweep (outside CI) |
+| `make plots` | the datasheet's curves in doc/ from their benches and the last sign-off run (outside CI) |
 | `make pictures` | the layout PNGs in doc/ (outside CI) |
 
-`.ci/run` installs what the build uses and runs `make test`. The CI run of commit a8b91f3 took 4108 s on 8 cores and 427 processor minutes, beyond the 30 minutes that CI aims at; this stands in signoff/pending (ci_time).
+`.ci/run` installs what the build uses and runs `make test`. The CI run of commit 4475618 took 1859 s on 8 cores and 203 processor minutes, just beyond the 30 minutes that CI aims at; this stands in signoff/pending (ci_time).
 
 | Folder | Contents |
 |---|---|
@@ -122,10 +100,12 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 | spice/ | ortrim_afe, hand-written SPICE above the leaf cells |
 | layout/ | the Magic scripts of the two drawn cells, and the script that draws their pictures |
 | rtl/ | the trim search and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one for each analysis (below), and two Tcl measurements with their own tests |
+| model/ | the real-number SystemVerilog model of the channel, and the sweep that runs it over long records |
+| flow/ | the OpenROAD flow of the trim search on sky130_fd_sc_hd, its constraints and its timing script |
+| benches/ | ngspice testbenches, one for each analysis (below), and the Tcl command benches (model, logic, booster) and measurements, each with its own tests |
 | signoff/ | sign-off configurations, the locked limits, the pending list, and the crossing configuration (signoff/crossings, outside CI) |
 | tests/ | the project's own tests, their cases, and the planted faults (tests/faults) |
-| doc/ | design review, design notes and the layout pictures |
+| doc/ | datasheet, design review, design notes, the model's records (doc/sweep) and the PNGs |
 
 | Bench | Circuit | Prints |
 |---|---|---|
@@ -139,6 +119,9 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 | integrate | OTA, capacitors, switches and DAC through one reset and integrate phase of the search, with and without 0.2 mV at the input | step_mv, integration_gain |
 | noise | pixel follower, column and ortrim_afe amplifying, .noise from 1 Hz to 10 MHz (an estimate), with each device group's share | out_uv (pixel reset device left out), follower_uv, ota_uv and the other groups |
 | drift | DC search for the code at the corner, the same code read at 125 C | drift_mv |
+| model | command (benches/model.tcl): one transient of the OTA, trim DAC, capacitors and switch, each alone with the bias, gives the model's parameters; the model and the transistor channel then take the same 0.15 V column step | error_mv, cap_ratio, gain_db, gm_us, tau_ns, lsb_mv, offset_mv and the other parameters |
+| logic | command (benches/logic.tcl): the self-checking Icarus bench of ortrim_cal around the model, and the reset test | failures, unknown_outputs |
+| flow | command (flow/run.tcl): ortrim_cal through OpenROAD-flow-scripts at the slow and fast corners, then the logic bench on the routed netlist | setup_slack_ns, hold_slack_ns, violations, gate_failures |
 | gain (signoff/ortrim_ota.toml, benches/ota_gain.sp) | the drawn OTA alone, biased by bench devices | gain_min_db |
 | dac (signoff/ortrim_trimdac.toml, benches/dac_steps.sp) | the drawn DAC alone at all 64 codes, idac and the folding-node level set per corner | step_error_lsb, lsb_na, half_na |
 

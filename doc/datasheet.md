@@ -1,0 +1,182 @@
+# Ortrim column readout channel
+
+Ortrim amplifies the reset-to-signal difference of one pixel column by four and passes it to the 2 pF sampling capacitor of a column ADC. It is built for an automotive camera sensor on SKY130, where each column's own offset would otherwise show up as fixed-pattern noise that drifts between a cold start and a hot engine bay. At every power-up a successive-approximation search trims the amplifier's offset with a 6-bit current DAC, so that the input-referred offset stays within 1.0 mV from -40 C to 125 C and from 1.62 V to 1.98 V. The calibration takes 16.8 us and needs no test equipment.
+
+The channel consists of a 3T pixel and a cascoded NMOS column load, a capacitive-feedback amplifier with a gain of four on a gain-boosted folded-cascode OTA, a constant-gm current reference with a four-level cascode bias network (NCRS, NCAS, PCAS, PCRS), the trim DAC with its reference, a StrongARM latch, and the trim search in SystemVerilog. The bias network holds every cascode in saturation while the output swings from 1.20 V down to 0.40 V on a 1.62 V supply at any corner.
+
+## Block diagram
+
+```
+ vdd ─┬──────────────┐
+   rst_n  sel        │                      Cf (1 unit)
+  ┌──┴──────┴──┐     │               ┌──────┤├──────┐
+  │ pixel (3T) ├─col─┼──Cs (4 units)─┤sum  S_rst    │
+  └────────────┘     │               ├────/ ────────┤
+   column load ──────┘      S_cal    │   ┌────────┐ │
+   (NCRS, NCAS)      vref ───/ ──────┘   │        │ │
+                                  sum ───┤-  OTA  ├─┴── out ─── 2 pF (ADC)
+                     vref ───────────────┤+       │      │
+                                         └─┬───┬──┘      │   ┌──────────┐
+                 trim DAC (trim[5:0], half)┘   │ bias    └───┤ StrongARM├── cmp_q
+                 trimref (Iu tracks gm) ─┘     │             │  vs vref │
+   iref (beta multiplier) ── four-level bias ──┘             └────┬─────┘
+                                                                 cmp_clk
+   ortrim_cal (SystemVerilog): clk, rst_n, cal_en, phi_rst, cmp_q ─> trim, half, sw_rst, sw_cal, cmp_clk, cal_done
+```
+
+The analog front end `ortrim_afe` (spice/ortrim_afe.spice) holds every analog block but the pixel. You connect it to the trim search `ortrim_cal` (rtl/ortrim_cal.sv), whose outputs drive the front end through sky130_fd_sc_hd buffers on the channel's own supply.
+
+## Pins
+
+| Front-end pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V | channel supply |
+| col | inout | about vdd - 0.9 V at pixel reset | column line, which carries the 5 uA column load |
+| out | output | 0.40 V to 1.26 V | amplifier output into the 2 pF of the column ADC |
+| vref | input | 1.20 V | reset level of out, from the chip's reference |
+| sw_rst, sw_cal | input | CMOS at vdd | close S_rst and S_cal while high |
+| cmp_clk | input | CMOS at vdd | strobes the latch on its rising edge |
+| half, trim5 to trim0 | input | CMOS at vdd | trim code and the half-LSB cell |
+| cmp_q | output | CMOS at vdd | high when out was above vref at the last strobe |
+
+| Logic pin | Direction | Function |
+|---|---|---|
+| clk | input | 10 MHz clock |
+| rst_n | input | asynchronous reset, active low, which returns the code to 100000 |
+| cal_en | input | a rising edge, sampled by clk, starts a calibration (a high level when rst_n is released counts as one) |
+| phi_rst | input | outside calibration, sw_rst follows it through gates alone |
+| cmp_q | input | latch decision |
+| trim[5:0], half | output | trim code, held after calibration |
+| sw_rst, sw_cal, cmp_clk | output | switch and latch controls, with S_rst and S_cal breaking before they make |
+| cal_busy, cal_done | output | calibration running, and calibration finished with the code held |
+
+## Operating conditions
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.80 | 1.98 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| vref | | 1.20 | | V |
+| Clock | | 10 | | MHz |
+| Load on out | | 2 | | pF |
+| Output range | 0.40 | | 1.26 | V |
+
+The corners behind every figure below are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, with the kit's slow passives at ss and its fast passives at ff.
+
+## Calibration
+
+Deselect the pixel row and raise cal_en, at the earliest at the end of the supply ramp. The search waits 20 cycles for the bias to settle and spends 2 cycles starting, then decides the six bits from the MSB, with the half-LSB cell on so that it ends on the code nearest zero offset. Each bit takes 24 cycles:
+
+| Phase | S_rst | S_cal | Cycles at 10 MHz |
+|---|---|---|---|
+| return out to its reset level | closed | open | 4 |
+| integrate open loop, sum held at vref | open | closed | 18 |
+| strobe the latch, keep or clear the bit | open | closed | 2 |
+
+cal_done rises 167 cycles after the clock edge that samples cal_en, and the code is then held until the next rising edge of cal_en or rst_n. The half-LSB cell turns off and S_cal opens when the search ends. A rising edge of cal_en during a search restarts it.
+
+## Reading a pixel
+
+Select the row and raise phi_rst. Out then sits at vref plus the trimmed offset while col holds the signal level. Let phi_rst fall, wait at least 0.5 us, and reset the pixel. Out falls by four times the rise of col, and you sample it once col is static. The photocurrent must not flow while out is sampled, because the loop lags a moving column.
+
+## Electrical characteristics
+
+All figures come from `signoff run signoff/ortrim.toml` in the CI run of commit 4475618 on a clean clone (2026-12-25, from 20:45 UTC), unless a row names another run. The OTA and the trim DAC are simulated from their extracted layouts (capacitance only) and every other cell from its schematic. Typical is tt_027C_1v80 without mismatch, or the mean of its 30 mismatch samples where the row takes samples. Minimum and maximum are taken over the four corners and, where the row takes them, over 30 mismatch samples at each corner.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Input-referred offset after calibration, magnitude | every corner, 30 samples each | 0.028 | 0.157 | 0.345 | mV | extracted OTA and DAC |
+| Untrimmed offset, mean plus and minus three sigma, over the half range | 30 samples each corner | -0.712 | | 0.560 | | extracted OTA and DAC |
+| Trim LSB | without mismatch | 0.399 | 0.424 | 0.436 | mV | extracted (model bench) |
+| Calibration time from enable | every corner and sample | | 16.754 | 16.754 | us | extracted OTA and DAC |
+| Gain, pixel to output | every corner | 3.9977 | 3.9986 | 3.9991 | V/V | extracted OTA and DAC |
+| Settling of a 0.8 V output step to 1 mV, slower edge | 2 pF load | 0.458 | 0.490 | 0.557 | us | extracted OTA and DAC |
+| OTA open-loop DC gain, least over 0.40 V to 1.26 V | every corner | 77.4 | 83.7 | | dB | extracted OTA |
+| Phase margin, gain-of-4 loop | every corner | 88.5 | 89.6 | | deg | extracted OTA and DAC |
+| Phase margin, unity-gain reset loop | every corner | 71.5 | 72.7 | | deg | extracted OTA and DAC |
+| Reference current change, 1.62 V to 1.98 V | each corner | 0.61 | 0.84 | 1.19 | % | schematic |
+| Reference start-up after a 1 us or 1 ms supply ramp | every corner | | | 0.31 | us | schematic |
+| Channel power with its bias | 1.8 V, 27 C | | 155.7 | | uW | extracted OTA and DAC |
+| Offset drift, calibrated at 27 C and run at 125 C | tt process, 30 samples | 0.03 | 0.59 | 1.14 | mV | extracted OTA and DAC |
+| Output noise, gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded | every corner, estimate from .noise | 551 | 633 | 711 | uV rms | extracted OTA and DAC |
+| Model against transistors, settled output after a 0.15 V step | every corner | 0.05 | 0.32 | 0.33 | mV | model and extracted |
+
+The specification holds offset after calibration to 1.0 mV, calibration time to 20 us, settling to 1.5 us, the OTA's DC gain to 66 dB, the phase margin to 55 degrees, the reference's supply change to 2 %, power to 380 uW, and the model to 2 mV. Every one of these rows is met.
+
+The output noise is a stretch row of the specification at 500 uV rms, and it is missed at every corner. ngspice has no periodic noise analysis, so the figure is an estimate from .noise with the switches in their read state. The noise bench prints each device group's share, and the OTA alone contributes 337 to 506 uV of it in the same run, the rest coming from the pixel follower, the column load and the bias. The offset drift, also a stretch row (2 mV), is met.
+
+The OTA and DAC figures hold for the drawn cells. The trim DAC's gate line recovers with a time constant of about 1.2 us after a code change, which the search sees as a small error in its early decisions. The transistor figures above include it.
+
+## Logic
+
+The trim search is synthesised and routed by the stock OpenROAD flow on sky130_fd_sc_hd (flow/run.tcl) at 10 MHz, timed at the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty corners with a 5 % derate. The Liberty files nearest the channel's supply range are those at 1.60 V and 1.95 V, and none reaches 125 C.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Standard cells after routing, without fill | 220, of which 26 flip-flops | |
+| Die | 70 um by 70 um, 53 % utilisation | |
+| Worst setup slack over both corners | 4.33 ns | 0 |
+| Worst hold slack over both corners | 0.225 ns | 0 |
+| Routing and antenna violations | 0 | 0 |
+| Logic bench failures on the routed netlist | 0 | 0 |
+
+The worst setup figure belongs to the 5 ns bound that the constraints put on the release of rst_n (flow/constraint.sdc), so that every register leaves reset in the same cycle. Inputs and outputs are budgeted a fifth of the period each.
+
+The self-checking logic bench (tests/ortrim_logic_tb.sv, run by benches/logic.tcl) calibrates 1,321 untrimmed offsets from -33 to +33 LSB in 0.05 LSB steps for each of four pairs of LSB (0.37 and 0.47 mV) and integration gain (110 and 155), with a latch offset of 5 mV of either sign. It checks the final code, the residual within half an LSB plus the decision error that the model's equations give, cal_done exactly 167 cycles after enable, S_rst and S_cal never closed together, and the read path with the clock stopped. All 5,284 calibrations passed on the RTL and on the routed netlist. The reset test found no unknown output after reset or after any of its releases.
+
+## Model
+
+model/ortrim_channel.sv is a real-number SystemVerilog model of the channel for chip-level simulation, with real-valued col, vref and out and the front end's digital pins. It runs in Icarus Verilog with `-g2012`. Its equations are:
+
+- offset = OFFSET + LSB (code - 31.5) + HALF_STEP when half is high,
+- reset (S_rst closed): out settles to vref + offset with the time constant (LOAD + CS + CIN) / GM,
+- amplify (both switches open): the charge on sum is held, and out settles to the closed-loop level, whose gain is CS / (CF + (CS + CF + CIN) / GAIN), with the time constant TAU,
+- integrate (S_cal closed): out moves at GM (offset - (out - vref - offset) / GAIN) / (LOAD + CF),
+- every move is limited by the slew currents, and out by its output range,
+- the latch gives the sign of out - vref at the rising edge of cmp_clk.
+
+The model bench (benches/model.tcl) takes every parameter from one transient of the OTA, the trim DAC, the capacitors and the switch, each alone with the kit's bias, at the corner being signed off. It then gives the model and the transistor channel the same 0.15 V column step and compares their settled outputs. The parameters at the four corners, from the model bench of the same CI run:
+
+| Parameter | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | Unit |
+|---|---|---|---|---|---|
+| GAIN, secant over the 0.6 V step | 91.0 | 81.0 | 92.6 | 89.2 | dB |
+| GM | 193.2 | 171.0 | 175.0 | 216.6 | uS |
+| TAU | 72.7 | 82.0 | 81.5 | 62.7 | ns |
+| CS / CF | 4.0003 | 4.0003 | 4.0019 | 4.0023 | |
+| CIN | 119 | 173 | 122 | 115 | fF |
+| LOAD | 2.36 | 2.27 | 2.40 | 2.28 | pF |
+| OFFSET (untrimmed, without mismatch) | -0.714 | -0.494 | -0.948 | -1.784 | mV |
+| LSB | 0.424 | 0.436 | 0.399 | 0.410 | mV |
+| HALF_STEP | -0.210 | -0.215 | -0.198 | -0.202 | mV |
+| SLEW_RISE, SLEW_FALL | 19.4, 19.0 | 14.4, 12.1 | 21.4, 21.1 | 27.2, 27.4 | uA |
+| Model against transistors | 0.32 | 0.20 | 0.05 | 0.33 | mV |
+
+The model leaves out noise, the DAC's gate-line recovery after a code change, and the pixel. Use the transistor benches for those.
+
+## Long records on the model
+
+`make sweep` (model/sweep.tcl) calibrates 2,000 untrimmed offsets at each corner, drawn with a fixed seed from the mean and sigma of that corner's trim_range figures, with the model's parameters from the same sign-off run, and then ramps col by 0.2 V so that out covers the 0.8 V range. doc/sweep holds every record, failures included, and a summary. In the records made from the CI run of commit 4475618 (doc/sweep, 2026-12-25 21:18 UTC), every one of the 8,000 calibrations ended within 0.221 mV of zero offset, and the transfer was a straight line within 0.001 mV, with a gain of 3.9983 to 4.0015 and the full 0.800 V swing at every corner. The model's DAC settles at once, so these records do not show the gate-line recovery described above.
+
+## Curves
+
+Each curve below was drawn by `make plots` (doc/plots.tcl), which lists the run behind each file in doc/plots.txt. All but the sweep's histogram, which comes from the model, are transistor runs with the OTA and trim DAC from their extracted layouts.
+
+![0.8 V output step](ortrim_settle.png)
+
+![OTA open-loop gain against output level](ortrim_gain.png)
+
+![Gain-of-4 loop gain and phase](ortrim_loop.png)
+
+![Trim transfer](ortrim_trim.png)
+
+![Offset before and after calibration](ortrim_offset.png)
+
+![Residual offset of the model sweep](ortrim_calibration.png)
+
+![Output noise spectrum](ortrim_noise.png)
+
+## Layout
+
+The OTA (6576 um2, 40.9 um by 160.8 um) and the trim DAC (30781 um2, 225.3 um by 136.4 um) are drawn in Magic by one script each (layout/), pass DRC in both of the kit's decks and LVS, and are simulated from their extracted netlists in every bench above. The OTA's input pair is a common-centroid quad with dummy fingers at both ends. The DAC is one unit cell placed as an 11 by 11 array, with each bit's units spread symmetrically about the centre and a ring of dummy units around it. Antenna rules were not run on either cell.
+
+![OTA layout](ortrim_ota.png) ![Trim DAC layout](ortrim_trimdac.png)

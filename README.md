@@ -71,7 +71,7 @@ The OTA and the trim DAC are drawn in Magic by one Tcl script each (layout/), wi
 
 | Cell | Area | Layout | Own sign-off |
 |---|---|---|---|
-| ortrim_ota | 6576 um2 (40.9 by 160.8 um) | common-centroid input quad with dummy fingers at both ends; PMOS sources and NMOS sinks interdigitated, cascodes as matched pairs, every device in its own guard ring; metal3 spines beside the stack, inn and out on opposite sides | signoff/ortrim_ota.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, ota_dc_gain 77.4 to 83.7 dB on the drawn OTA, fault quad_dummy_on_inn caught by LVS) |
+| ortrim_ota | 6576 um2 (40.9 by 160.8 um) | common-centroid input quad with dummy fingers at both ends; PMOS sources and NMOS sinks interdigitated, cascodes as matched pairs, every device in its own guard ring; metal3 spines beside the stack, inn and out on opposite sides | signoff/ortrim_ota.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, ota_dc_gain 77.3 to 83.7 dB on the drawn OTA alone, fault quad_dummy_on_inn caught by LVS) |
 | ortrim_trimdac | 30781 um2 (225.3 by 136.4 um) | one unit cell (sink and two switches) in an 11 by 11 array; each bit's units symmetric about the centre, the 13 bias diode units inside, a ring of 40 dummy units; trimp and trimn on metal4 branches, 78 fF each | signoff/ortrim_trimdac.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, dac_step_error 0.202 LSB at worst) |
 
 ![ortrim_ota](doc/ortrim_ota.png) ![ortrim_trimdac](doc/ortrim_trimdac.png)
@@ -92,7 +92,7 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 | `make plots` | the datasheet's curves in doc/ from their benches and the last sign-off run (outside CI) |
 | `make pictures` | the layout PNGs in doc/ (outside CI) |
 
-`.ci/run` installs what the build uses and runs `make test`. The CI run of commit 4475618 took 1859 s on 8 cores and 203 processor minutes, just beyond the 30 minutes that CI aims at; this stands in signoff/pending (ci_time).
+`.ci/run` installs what the build uses and runs `make test`. The CI run of commit 4475618 took 1859 s on 8 cores and 203 processor minutes, and the run of commit 1bac9ac, with the same work, 2294 s and 264 processor minutes. Both are beyond the 30 minutes that CI aims at, which stands in signoff/pending (ci_time).
 
 | Folder | Contents |
 |---|---|

@@ -63,7 +63,7 @@ the table.
      - The CI time budget left out the drift bench and the faults.
      - Risks the 30-minute CI aim
      - The plan's CI table; faults aimed at short benches only; the drift bench finds its code by a DC search instead of two transients (note: drift bench and a second transient).
-     - The CI run of commit 4475618 took 1859 s on 8 cores and 203 processor minutes, and that of commit 1bac9ac 2294 s and 264 processor minutes for the same work, against 30 minutes aimed at (the CI run of commit a8b91f3 took 4108 s and 427 processor minutes for less work on a busier machine). Listed in signoff/pending as ci_time. The four faults of the channel are aimed at the gain, model and logic benches (307 s together in that run), and the OTA's at LVS (4 s).
+     - The CI runs of commits 4475618, 1bac9ac and e2813d1 took 1859, 2294 and 1613 s on 8 cores (203, 264 and 181 processor minutes) for the same work, against 30 minutes aimed at (the CI run of commit a8b91f3 took 4108 s and 427 processor minutes for less work on a busier machine). Listed in signoff/pending as ci_time. The four faults of the channel are aimed at the gain, model and logic benches (307 s together in that run), and the OTA's at LVS (4 s).
    * - DR-9
      - gm*T/C was 93 against the 100 that the search budget takes.
      - Minor, adds to DR-1

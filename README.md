@@ -92,7 +92,7 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 | `make plots` | the datasheet's curves in doc/ from their benches and the last sign-off run (outside CI) |
 | `make pictures` | the layout PNGs in doc/ (outside CI) |
 
-`.ci/run` installs what the build uses and runs `make test`. The CI run of commit 4475618 took 1859 s on 8 cores and 203 processor minutes, and the run of commit 1bac9ac, with the same work, 2294 s and 264 processor minutes. Both are beyond the 30 minutes that CI aims at, which stands in signoff/pending (ci_time).
+`.ci/run` installs what the build uses and runs `make test`. With the same work, the CI runs of commits 4475618, 1bac9ac and e2813d1 took 1859 s, 2294 s and 1613 s on 8 cores (203, 264 and 181 processor minutes). Two of them are beyond the 30 minutes that CI aims at, which stands in signoff/pending (ci_time).
 
 | Folder | Contents |
 |---|---|

@@ -35,7 +35,7 @@ proc unity_copies {} {
 # One transient from a supply ramp steps every block through its phases. An operating point of the
 # boosted OTA needs source stepping that takes half a minute for each point, where the transient
 # tracks each slow change from the last one.
-proc write_blocks {path header netlist root} {
+proc write_blocks {path header netlist} {
     set deck [open $path w]
     puts $deck "Ortrim model parameters from block runs"
     puts $deck ".include $header"
@@ -242,12 +242,18 @@ echo "model_step settled $&settled"
     close $deck
 }
 
-# compile and run the model's step testbench with the given parameters
-proc run_model {folder root parameters} {
+# give a testbench's top-level parameters their values, as iverilog options
+proc parameter_overrides {top parameters} {
     set overrides {}
     dict for {name value} $parameters {
-        lappend overrides -Portrim_model_step.$name=$value
+        lappend overrides -P$top.$name=$value
     }
+    return $overrides
+}
+
+# compile and run the model's step testbench with the given parameters
+proc run_model {folder root parameters} {
+    set overrides [parameter_overrides ortrim_model_step $parameters]
     set image [file join $folder model_step.vvp]
     set sources [list [file join $root model ortrim_channel.sv] [file join $root benches model_step.sv]]
     puts stderr "model: compiling the model"
@@ -280,7 +286,7 @@ proc main {} {
     set folder $::env(SIGNOFF_DIR)
 
     set deck [file join $folder blocks.sp]
-    write_blocks $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root
+    write_blocks $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
     set parameters [read_figures [run_ngspice $deck blocks] model_parameter $parameter_names]
 
     set deck [file join $folder step.sp]

@@ -130,26 +130,13 @@ proc make_flow {log args} {
 }
 
 # run the logic bench on the routed netlist with the kit's cell models
+# benches/logic.tcl compiles the cell models with the netlist and prints 'failures = N' on stdout.
 proc gate_failures {netlist} {
-    set models [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
-    set sources [list [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v] $netlist \
-        [file join $::project_dir model ortrim_channel.sv] [file join $::project_dir tests ortrim_logic_tb.sv]]
-    foreach source $sources {
-        if {![file isfile $source]} {
-            error "$source is missing"
-        }
+    set bench [file join $::project_dir benches logic.tcl]
+    if {[catch {exec tclsh $bench $netlist 2>@ stderr} output]} {
+        error "the logic bench stopped on $netlist: $output"
     }
-    set folder [file join $::build_dir gate]
-    file mkdir $folder
-    set image [file join $folder ortrim_logic_tb.vvp]
-    set log [file join $folder ortrim_logic_tb.log]
-    if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ortrim_logic_tb -o $image {*}$sources >& $log}]} {
-        error "iverilog stopped, see $log"
-    }
-    if {[catch {exec vvp -n $image >& $log}]} {
-        error "the logic bench stopped, see $log"
-    }
-    return [read_failures [read_text $log]]
+    return [read_failures $output]
 }
 
 proc check_setup {} {
@@ -203,7 +190,7 @@ proc main {} {
     set violations [read_violations [read_text $route]]
 
     # Simulate the routed netlist
-    progress "running the logic bench on [final_netlist], log in build/flow/gate"
+    progress "running the logic bench on [final_netlist]"
     set start [clock seconds]
     set failures [gate_failures [final_netlist]]
     progress "logic bench finished in [expr {[clock seconds] - $start}] s"

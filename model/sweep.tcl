@@ -1,13 +1,10 @@
 #!/usr/bin/env tclsh
 # Ortrim calibration records on the model
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches netlist.tcl]
+# The model bench gives parameter_names, parameter_overrides and the netlist procedures.
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches model.tcl]
 
 set corners {tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_125C_1v98}
-set parameter_names {
-    GAIN GM SLEW_RISE SLEW_FALL TAU CS CF CIN LOAD OFFSET LSB HALF_STEP INJECTION
-}
 set draws 2000
 set seed 1
 set limit_mv 1.0
@@ -94,10 +91,7 @@ proc run_corner {folder parameters offsets} {
     puts $handle [join $offsets \n]
     close $handle
 
-    set overrides {}
-    dict for {name value} $parameters {
-        lappend overrides -Portrim_sweep_tb.$name=$value
-    }
+    set overrides [parameter_overrides ortrim_sweep_tb $parameters]
     set image [file join $folder sweep.vvp]
     set sources [list [file join $root rtl ortrim_cal.sv] [file join $root model ortrim_channel.sv] \
         [file join $root model ortrim_sweep_tb.sv]]

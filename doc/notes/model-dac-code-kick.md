@@ -5,3 +5,5 @@ The model bench first stepped one unity-gain OTA with its DAC through codes 32, 
 The bench now holds each code in its own copy from the supply ramp on, and reads the offsets after 10 us. At tt it gives an LSB of 0.4237 mV, an untrimmed offset of -0.7136 mV and a half step of -0.2096 mV, against 0.4234, -0.7136 and -0.2095 mV from the trim bench's operating points.
 
 The kick is also present in the channel, where each decision of the search changes the code 2.2 us before the next strobe. It is inside the transistor figures (offset_after_cal, worst 0.345 mV), but not in the model, whose DAC settles at once.
+
+The runs behind this note simulated the OTA and the trim DAC from their extracted layouts and the other cells from their schematics, by `signoff sim signoff/ortrim.toml model` and by hand on copies of its decks, on 2026-12-25 between 19:30 and 20:45 UTC.

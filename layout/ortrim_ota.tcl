@@ -5,18 +5,18 @@ array set size {
     Mtail     {nfet_01v8     40   2 4}
     Minp      {nfet_01v8     20   1 2}
     Minn      {nfet_01v8     20   1 2}
-    Mpsp      {pfet_01v8_lvt 240  1 12}
-    Mpsn      {pfet_01v8_lvt 240  1 12}
+    Mpsp      {pfet_01v8_lvt 360  1.5 16}
+    Mpsn      {pfet_01v8_lvt 360  1.5 16}
     Mpcp      {pfet_01v8_lvt 135  1 9}
     Mpcn      {pfet_01v8_lvt 135  1 9}
     Mncp      {nfet_01v8     30   1 3}
     Mncn      {nfet_01v8     30   1 3}
     Mnsp      {nfet_01v8     40   2 4}
     Mnsn      {nfet_01v8     40   2 4}
-    Mbpa      {nfet_01v8     1    2 1}
-    Mbpb      {nfet_01v8     1    2 1}
-    Mbpla     {pfet_01v8_lvt 2    1 1}
-    Mbplb     {pfet_01v8_lvt 2    1 1}
+    Mbpa      {nfet_01v8     1    8 1}
+    Mbpb      {nfet_01v8     1    8 1}
+    Mbpla     {pfet_01v8_lvt 1    2 1}
+    Mbplb     {pfet_01v8_lvt 1    2 1}
     Mbpt      {nfet_01v8     2    2 1}
     Mlsp      {pfet_01v8_lvt 2    1 1}
     Mlsn      {pfet_01v8_lvt 2    1 1}

@@ -28,13 +28,13 @@ C {lab_pin.sym} 230 200 0 0 {name=l9 lab=ncrs}
 C {lab_pin.sym} 270 200 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 270 230 0 0 {name=l11 lab=vss}
 T {copy of Mdiode} 290 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 0 0 0 {name=Mpcrs L=1 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 0 0 0 {name=Mpcrs L=1.5 W=72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 230 0 0 0 {name=l13 lab=pcrs}
 C {lab_pin.sym} 270 0 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 270 30 0 0 {name=l15 lab=pcrs}
-T {one fifth of an OTA PMOS source} 290 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=Mpncas L=1 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {one fifth of an OTA PMOS source, at its length} 290 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=Mpncas L=1.5 W=72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l16 lab=vdd}
 C {lab_pin.sym} 480 0 0 0 {name=l17 lab=pcrs}
 C {lab_pin.sym} 520 0 0 0 {name=l18 lab=vdd}

@@ -33,13 +33,13 @@ C {lab_pin.sym} 480 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 520 200 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 520 230 0 0 {name=l12 lab=tail}
 T {matches Minp} 540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=Mpsp L=1 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=Mpsp L=1.5 W=360 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 -230 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 730 -200 0 0 {name=l14 lab=pcrs}
 C {lab_pin.sym} 770 -200 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 770 -170 0 0 {name=l16 lab=trimp}
-T {W=240 keeps 50 mV above Vdsat at 1.62 V when fast and hot} 790 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=Mpsn L=1 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L=1.5 for matching, as the largest share of the untrimmed offset; W/L=240 keeps 50 mV above Vdsat at 1.62 V when fast and hot} 790 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=Mpsn L=1.5 W=360 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1080 -200 0 0 {name=l18 lab=pcrs}
 C {lab_pin.sym} 1120 -200 0 0 {name=l19 lab=vdd}
@@ -82,25 +82,25 @@ C {lab_pin.sym} 1120 400 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1120 430 0 0 {name=l44 lab=vss}
 T {matches Mnsp} 1140 410 0 0 0.2 0.2 {}
 T {Boosters hold trimn at trimp and sinkn at sinkp, which lifts the output resistance where the stack has only 0.36 V.} 1900 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=Mbpa L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=Mbpa L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 170 0 0 {name=l101 lab=bpa}
 C {lab_pin.sym} 1880 200 0 0 {name=l102 lab=trimp}
 C {lab_pin.sym} 1920 200 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1920 230 0 0 {name=l104 lab=bptail}
-T {booster pair at 0.5 uA; L=2 lifts Vgs so bptail stays below pgate when cold} 1940 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2150 200 0 0 {name=Mbpb L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {booster pair at 0.5 uA; L=8 lowers its gm, which keeps the booster's crossover below the loop's, and lifts Vgs so bptail stays below pgate when cold} 1940 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 200 0 0 {name=Mbpb L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2170 170 0 0 {name=l105 lab=pgate}
 C {lab_pin.sym} 2130 200 0 0 {name=l106 lab=trimn}
 C {lab_pin.sym} 2170 200 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 2170 230 0 0 {name=l108 lab=bptail}
 T {matches Mbpa} 2190 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 0 0 0 {name=Mbpla L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 0 0 0 {name=Mbpla L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 1880 0 0 0 {name=l110 lab=bpa}
 C {lab_pin.sym} 1920 0 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 1920 30 0 0 {name=l112 lab=bpa}
-T {booster load} 1940 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2150 0 0 0 {name=Mbplb L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {booster load; L=2 for gain, which cuts the booster's own offset, at the gate area of W=2 L=1} 1940 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2150 0 0 0 {name=Mbplb L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2170 -30 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 2130 0 0 0 {name=l114 lab=bpa}
 C {lab_pin.sym} 2170 0 0 0 {name=l115 lab=vdd}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 2520 170 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 2480 200 0 0 {name=l130 lab=pcrs}
 C {lab_pin.sym} 2520 200 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 2520 230 0 0 {name=l132 lab=lsp}
-T {one tenth of the pcrs diode, 0.5 uA} 2540 210 0 0 0.2 0.2 {}
+T {about a thirtieth of a PMOS source's current; L=1 keeps lsp light for the NMOS booster's margin} 2540 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2750 200 0 0 {name=Mlsnbias L=1 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2770 170 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 2730 200 0 0 {name=l134 lab=pcrs}

@@ -70,32 +70,40 @@ set stub_x [dict create pgate 0.96 ngate 18.04 gate 12.15 pdrain 0.35 ndrain 18.
 set pad_x [dict create pdrain 0.565 ndrain 18.435]
 
 # draw the unit cell: sink with its two switches
-puts "ortrim_trimdac: drawing the unit cell"
-new_cell ortrim_trimdac_unit
-device nfet_01v8 $sink_x $sink_y {w 2 l 16 nf 1 guard 0 topc 0 botc 1}
-device nfet_01v8 $pswitch_x $switch_y {w 0.5 l 0.5 nf 1 guard 0 topc 1 botc 0}
-device nfet_01v8 $nswitch_x $switch_y {w 0.5 l 0.5 nf 1 guard 0 topc 1 botc 0}
-tap_rail 0 $cell_width 0
+# A dummy unit keeps the sink and every wire of the unit but leaves out the switches, so that
+# each sink in the array sees the same neighbours, with one device in a dummy unit instead of three.
+proc draw_unit {name switches} {
+    puts "ortrim_trimdac: drawing $name"
+    new_cell $name
+    device nfet_01v8 $::sink_x $::sink_y {w 2 l 16 nf 1 guard 0 topc 0 botc 1}
+    if {$switches} {
+        device nfet_01v8 $::pswitch_x $::switch_y {w 0.5 l 0.5 nf 1 guard 0 topc 1 botc 0}
+        device nfet_01v8 $::nswitch_x $::switch_y {w 0.5 l 0.5 nf 1 guard 0 topc 1 botc 0}
+    }
+    tap_rail 0 $::cell_width 0
 
-# join the sink source to the rail
-rect m1 17.53 1.155 18.5 1.6
-rect m1 18.2 0.155 18.5 1.6
+    # join the sink source to the rail
+    rect m1 17.53 1.155 18.5 1.6
+    rect m1 18.2 0.155 18.5 1.6
 
-# join the sink drain to both switch sources
-rect m1 1.205 3.155 1.505 3.795
-rect via1 1.225 3.35 1.485 3.61
-rect m2 1.2 3.31 17.8 3.65
-rect via1 17.515 3.35 17.775 3.61
-rect m1 17.455 3.33 17.835 3.795
+    # join the sink drain to both switch sources
+    rect m1 1.205 3.155 1.505 3.795
+    rect via1 1.225 3.35 1.485 3.61
+    rect m2 1.2 3.31 17.8 3.65
+    rect via1 17.515 3.35 17.775 3.61
+    rect m1 17.455 3.33 17.835 3.795
 
-# widen the switch drains for a via
-rect m1 0.40 3.795 0.73 4.295
-rect m1 18.27 3.795 18.60 4.295
+    # widen the switch drains for a via
+    rect m1 0.40 3.795 0.73 4.295
+    rect m1 18.27 3.795 18.60 4.295
 
-# bring the gates up through the track band
-rect m1 0.81 4.455 1.11 $unit_stub_top
-rect m1 17.89 4.455 18.19 $unit_stub_top
-rect m1 12.0 0.765 12.3 $unit_stub_top
+    # bring the gates up through the track band
+    rect m1 0.81 4.455 1.11 $::unit_stub_top
+    rect m1 17.89 4.455 18.19 $::unit_stub_top
+    rect m1 12.0 0.765 12.3 $::unit_stub_top
+}
+draw_unit ortrim_trimdac_unit 1
+draw_unit ortrim_trimdac_dummy 0
 
 # draw the complement inverter
 puts "ortrim_trimdac: drawing the inverter"
@@ -251,9 +259,9 @@ for {set row 0} {$row < $grid} {incr row} {
     for {set column 0} {$column < $grid} {incr column} {
         set x [expr {$column * $cell_width}]
         box [um $x] [um $y0] [um $x] [um $y0]
-        getcell ortrim_trimdac_unit child 0 0
-        if {$column % 2} { sideways }
         set unit_role [unit_role $row $column]
+        getcell [expr {$unit_role eq "dummy" ? "ortrim_trimdac_dummy" : "ortrim_trimdac_unit"}] child 0 0
+        if {$column % 2} { sideways }
         dict incr count $unit_role
         foreach {terminal net} [connections $unit_role] {
             if {$net in {trimp trimn}} {

@@ -2,8 +2,75 @@ Ortrim channel: power-up, calibration and one pixel read
 
 .include $ROOT/benches/channel.inc
 
+* solver time points
+* The solver's own error control follows neither the 10 fF photodiode through the fast edges of the
+* pixel's row lines nor out to the 0.01 mV that the residue row reads over 50 ns. Breakpoints every
+* 0.25 ns through each row-line ramp, at each fixed-time read and every 10 ns through each reset phase
+* of the search keep the steps short there. Where the buffers of prst_n and sel switch, 0.8 ns to 1.8 ns
+* into each rising ramp, the breakpoints are 10 ps apart, then 0.1 ns apart to 3 ns, and 1 ns apart
+* through the photocurrent's edges (both set below).
+vmarks marks 0 pwl(0 0
++ 16u 0 16.00025u 0 16.0005u 0 16.00075u 0 16.001u 0 16.00125u 0 16.0015u 0 16.00175u 0 16.002u 0
++ 18u 0 18.00025u 0 18.0005u 0 18.00075u 0 18.001u 0 18.00125u 0 18.0015u 0 18.00175u 0 18.002u 0
++ 19u 0 19.4u 0 19.45u 0 19.5u 0 19.95u 0
++ 20u 0 20.00025u 0 20.0005u 0 20.00075u 0 20.001u 0 20.00125u 0 20.0015u 0 20.00175u 0 20.002u 0
++ 20.45u 0
++ 20.5u 0 20.50025u 0 20.5005u 0 20.50075u 0 20.501u 0 20.50125u 0 20.5015u 0 20.50175u 0 20.502u 0
++ 21.5u 0)
+vphases phases 0 pwl(0 0 21.6u 0)
+vedges edges 0 pwl(0 0 21.6u 0)
+rmarks marks 0 1meg
+rphases phases 0 1meg
+redges edges 0 1meg
+
 .control
 set num_threads=1
+
+* mark each reset phase, 3.25 us to 3.66 us and every 2.4 us after
+let phases = vector(504)
+let index = 0
+let bit = 0
+while bit < 6
+  let point = 0
+  while point < 42
+    let phases[index] = 3.25u + bit * 2.4u + point * 10n
+    let phases[index + 1] = 0
+    let index = index + 2
+    let point = point + 1
+  end
+  let bit = bit + 1
+end
+alter @vphases[pwl] = phases
+
+* mark the switching of prst_n at 16 us and 20.5 us and of sel at 18 us, and the photocurrent's edges,
+* in time order
+let edges = vector(762) * 0
+let index = 0
+foreach start 16u 16.5u 17.52u 18u 20.5u
+  if $start = 16.5u | $start = 17.52u
+    let point = 0
+    while point < 21
+      let edges[index] = $start + point * 1n
+      let index = index + 2
+      let point = point + 1
+    end
+  else
+    let point = 0
+    while point < 101
+      let edges[index] = $start + 0.8n + point * 10p
+      let index = index + 2
+      let point = point + 1
+    end
+    let point = 1
+    while point < 13
+      let edges[index] = $start + 1.8n + point * 0.1n
+      let index = index + 2
+      let point = point + 1
+    end
+  end
+end
+alter @vedges[pwl] = edges
+
 save v(out) v(vref) v(vsrc) v(col) v(sw_rst) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsupply)
 tran 5n 21.6u 0 25n
 
@@ -42,12 +109,14 @@ let power_uw = -supply_current * supply_level * 1e6
 print power_uw
 
 * residue at the end of each reset phase of the search
+* Read out 2 ns before S_rst opens, because at the crossing itself out carries the switch's own charge.
 let residue = 0
 let bit = 1
 repeat 6
   meas tran t_open when v(sw_rst)=0.9 fall=$&bit
-  meas tran out_end find v(out) at=$&t_open
-  let t_before = t_open - 50n
+  let t_end = t_open - 2n
+  meas tran out_end find v(out) at=$&t_end
+  let t_before = t_end - 50n
   meas tran out_before find v(out) at=$&t_before
   let residue = max(residue, abs(out_end - out_before))
   let bit = bit + 1

@@ -66,6 +66,7 @@ crossings: all
 test: all
 	tests/run.tcl
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@tclsh benches/bench_times.tcl $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 	@echo "open items (signoff/pending):"; cat signoff/pending
 
 clean:

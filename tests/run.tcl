@@ -65,6 +65,7 @@ run_script logic_test tests/logic_test.tcl
 run_script model_test tests/model_test.tcl
 run_script sweep_test tests/sweep_test.tcl
 run_script plots_test tests/plots_test.tcl
+run_script bench_times_test tests/bench_times_test.tcl
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,93 @@
+#!/usr/bin/env tclsh
+# Processor time of each bench in a sign-off run
+
+# Each simulation runs on one thread in a folder of its own, from its command file
+# (run.log.cmd) to the last line of its log (run.log), so the sum of those spans is
+# the processor time of a bench as long as no run waits for a core; on a machine with
+# fewer cores than parallel runs it is more. Fault runs are counted under their fault's name.
+
+# list every run folder below a folder
+proc run_folders {folder} {
+    set runs {}
+    if {[file exists [file join $folder run.log.cmd]]} {
+        lappend runs $folder
+    }
+    foreach child [lsort [glob -nocomplain -type d -directory $folder *]] {
+        lappend runs {*}[run_folders $child]
+    }
+    return $runs
+}
+
+# pair each run with its bench, or with its fault
+proc collect {folder} {
+    set runs {}
+    foreach bench [lsort [glob -nocomplain -type d -directory [file join $folder spec] *]] {
+        foreach path [run_folders $bench] {
+            lappend runs [list [file tail $bench] $path]
+        }
+    }
+    foreach fault [lsort [glob -nocomplain -type d -directory [file join $folder faults] *]] {
+        foreach path [run_folders $fault] {
+            lappend runs [list "fault [file tail $fault]" $path]
+        }
+    }
+    return $runs
+}
+
+# sum the run spans of each bench in one sign-off folder
+proc bench_times {folder} {
+    if {![file isdirectory [file join $folder spec]]} {
+        error "$folder holds no sign-off run (no spec folder)"
+    }
+    set totals [dict create]
+    foreach run [collect $folder] {
+        lassign $run bench path
+        set log [file join $path run.log]
+        if {![file exists $log]} {
+            error "$path has no run.log, so the run did not finish"
+        }
+        set span [expr {[file mtime $log] - [file mtime [file join $path run.log.cmd]]}]
+        if {$span < 0} {
+            error "$path ended before it started"
+        }
+        dict update totals $bench entry {
+            if {![info exists entry]} { set entry {0 0} }
+            lassign $entry count seconds
+            set entry [list [incr count] [expr {$seconds + $span}]]
+        }
+    }
+    if {[dict size $totals] == 0} {
+        error "$folder holds no runs"
+    }
+    return $totals
+}
+
+# print one line a bench, the largest first, then the total
+proc report {folder totals} {
+    set rows {}
+    set all 0
+    dict for {bench entry} $totals {
+        lassign $entry count seconds
+        lappend rows [list $bench $count $seconds]
+        incr all $seconds
+    }
+    puts "bench_times: [file tail $folder] (sums of run spans, one thread a run)"
+    foreach row [lsort -integer -decreasing -index 2 $rows] {
+        lassign $row bench count seconds
+        puts [format "  %-28s %4d runs %7.1f processor minutes" $bench $count [expr {$seconds / 60.0}]]
+    }
+    puts [format "  %-28s %9s %7.1f processor minutes" total "" [expr {$all / 60.0}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argc == 0} {
+        puts stderr "usage: tclsh benches/bench_times.tcl SIGNOFF_FOLDER ..."
+        exit 2
+    }
+    foreach folder $argv {
+        if {[catch {report $folder [bench_times $folder]} message]} {
+            puts stderr "bench_times: $message"
+            exit 1
+        }
+    }
+}

@@ -65,7 +65,7 @@ foreach port {vdd vss vref ncrs idac} {
 
 # set the resistor unit
 set segment_length 9.5
-set string_segments 52
+set string_segments 48
 set zero_segments 3
 
 # place amplifier
@@ -105,7 +105,7 @@ for {set i 0} {$i < $string_segments} {incr i} {
     segment R$i [expr {1200 + ($i % 20) * 80}] [expr {($i / 20) * 150}] $previous $next
     set previous $next
 }
-note 1200 -80 "$string_segments segments of the reference resistor unit carry vref, so Iu/gm is set by vref alone; 52 leave a fifth of the half range beyond four sigma and the mean of the untrimmed offset when hot"
+note 1200 -80 "$string_segments segments of the reference resistor unit carry vref, so Iu/gm is set by vref alone; 48 leave a fifth of the half range beyond four sigma and the mean of the untrimmed offset when hot"
 
 # add wire loads
 wire_load Cws 600 300 sense 5f

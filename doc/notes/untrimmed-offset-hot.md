@@ -16,7 +16,7 @@ The random part was summed from the same sensitivities and the kit's mismatch co
 - The PCRS diode and its copy in ortrim_cbias go to the same length (W=72, L=1.5). A first try with L=2 sources on the L=1 diode cut the source current at ss, -40 C from 14.2 uA to 11.7 uA, because the threshold depends on length, and the settling time rose to 0.74 us.
 - PMOS booster loads W=1, L=2 in place of W=2, L=1. The gate area stays, and the booster's gain rises about four times.
 - PMOS booster pair L=8 in place of L=2. The longer loads had lowered the booster's phase margin by 4 degrees, and a lower gm puts the booster's crossover at 1.6 to 2.1 MHz, below the gain-of-4 loop's 2.1 to 2.7 MHz, where it gives back most of it.
-- The trim reference's string has 52 segments in place of 57, which widens the LSB and the half range by 9.6 % at every corner (below).
+- The trim reference's string has 48 segments in place of 57, which widens the LSB and the half range by 19 % at every corner (below).
 
 The level-shift bias devices of the NMOS booster stay at W=4.8, L=1. Copied to the new PCRS length they had cost the NMOS booster 2 degrees.
 
@@ -51,26 +51,26 @@ The kept OTA lowered the mean, but 100 samples of seed 11 at the four corners (2
 | NMOS sinks | 1.34 | 0.38 | 10 % |
 | the rest | | | 6 % |
 
-Their sum is 2.29 mV. The rest of the sampled sigma is the current factor's mismatch, which the gate shift does not model, and the draw: the same OTA with a trim reference of other size gave 2.19 to 2.23 mV at the two hot corners with the same seed, because the kit draws each device's mismatch in netlist order. Quadrupling the booster loads' area (W=2, L=4) would take their share to about 7 %, but it cost the PMOS booster 5 degrees of margin (table above). Larger sources cost the reset loop (the W=480, L=2 line), and a larger input pair adds input capacitance, which slows settling.
+Their sum is 2.29 mV; the gate shift leaves out the current factor's mismatch and the DAC's. Sampled sigmas of the same OTA scatter around that figure from draw to draw: 2.42 to 2.68 mV for seed 11 with the string at 57 segments, 2.01 to 2.27 mV for the same seed with 52 segments, since the draw changes whenever the netlist does, and 1.52 to 2.67 mV in the sign-off's own 30-sample draws. Quadrupling the booster loads' area (W=2, L=4) would take their share to about 7 %, but it cost the PMOS booster 5 degrees of margin (table above). Larger sources cost the reset loop (the W=480, L=2 line), and a larger input pair adds input capacitance, which slows settling.
 
-The range was therefore widened instead. Iu is vref over the string, so 52 segments in place of 57 raise the LSB and the half range by 9.6 %: the LSB is 0.435 to 0.478 mV without mismatch (0.397 to 0.436 mV before) and the half range 13.7 to 15.1 mV (schematic loop and trim benches, extracted OTA and DAC, 2026-12-26 06:21 UTC). The trim reference's own loop gained margin (76.1 degrees at least, from 75.1). The LSB is now above the 0.44 mV of the offset budget at ss, -40 C, and the quantization step of offset_after_cal grows with it; the mismatch runs of the channel below hold that row.
+The range was therefore widened instead. Iu is vref over the string, so fewer segments raise the LSB and the half range in the same ratio. With 52 segments (9.6 % wider) the LSB was 0.435 to 0.478 mV without mismatch (0.397 to 0.436 mV before), the trim reference's own loop gained margin (76.1 degrees at least, from 75.1; loop and trim benches, 2026-12-26 06:21 UTC), and 100 samples of seeds 11 and 23 read -0.544 and -0.520 at worst. But the 30-sample draw of the sign-off itself, in the CI run of commit 5ee69c5, read +0.610 at ss, 125 C, where its sigma came out at 2.67 mV. A 30-sample sigma moves that much from draw to draw, and the kit draws anew whenever the netlist changes, so the range must hold with room for the draw. The string now has 48 segments (19 % wider than 57). The LSB over the mismatch samples below is 0.44 to 0.59 mV, above the 0.44 mV of the offset budget, and the quantization step of offset_after_cal grows with it; the channel's mismatch runs in the design review hold that row.
 
 ## Results
 
-The trim bench with 100 mismatch samples of each of two seeds at the four corners, on the kept design with the OTA and the DAC extracted (`signoff sim signoff/ortrim.toml trim --samples 100 --seed 11`, and `--seed 23`, 2026-12-26 06:25 to 06:37 UTC). Mean and sigma are those of the 100 samples; offset_to_range is mean minus and plus three sigma of the untrimmed offset over each sample's half range.
+The trim bench with 100 mismatch samples of each of two seeds at the four corners, on the kept design with the OTA and the DAC extracted and the string at 48 segments (`signoff sim signoff/ortrim.toml trim --samples 100 --seed 11`, and `--seed 23`, 2026-12-26 07:08 to 07:24 UTC). Mean and sigma are those of the 100 samples; offset_to_range is mean minus and plus three sigma of the untrimmed offset over each sample's half range.
 
 | Seed | Corner | Untrimmed mean (mV) | Untrimmed sigma (mV) | Half range (mV) | offset_to_range, mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|---|---|
-| 11 | tt_027C_1v80 | -0.61 | 2.07 | 13.55 to 15.98 | -0.466 | 0.383 |
-| 11 | ss_n40C_1v62 | -0.46 | 2.01 | 13.81 to 16.87 | -0.430 | 0.369 |
-| 11 | ss_125C_1v62 | -0.63 | 2.27 | 12.84 to 14.79 | -0.542 | 0.450 |
-| 11 | ff_125C_1v98 | -1.13 | 2.19 | 13.24 to 15.13 | -0.544 | 0.385 |
-| 23 | tt_027C_1v80 | -0.44 | 2.03 | 13.42 to 15.97 | -0.442 | 0.382 |
-| 23 | ss_n40C_1v62 | -0.32 | 1.95 | 13.53 to 16.93 | -0.404 | 0.362 |
-| 23 | ss_125C_1v62 | -0.49 | 2.21 | 12.69 to 14.69 | -0.515 | 0.443 |
-| 23 | ff_125C_1v98 | -0.94 | 2.15 | 13.19 to 15.06 | -0.520 | 0.387 |
+| 11 | tt_027C_1v80 | -0.43 | 2.06 | 14.74 to 17.24 | -0.415 | 0.360 |
+| 11 | ss_n40C_1v62 | -0.28 | 1.97 | 15.05 to 18.22 | -0.375 | 0.341 |
+| 11 | ss_125C_1v62 | -0.47 | 2.20 | 13.96 to 15.99 | -0.472 | 0.409 |
+| 11 | ff_125C_1v98 | -0.95 | 2.18 | 14.38 to 16.33 | -0.488 | 0.363 |
+| 23 | tt_027C_1v80 | -0.21 | 1.81 | 14.64 to 17.37 | -0.352 | 0.326 |
+| 23 | ss_n40C_1v62 | -0.09 | 1.73 | 14.80 to 18.45 | -0.320 | 0.309 |
+| 23 | ss_125C_1v62 | -0.24 | 1.97 | 13.83 to 15.97 | -0.410 | 0.379 |
+| 23 | ff_125C_1v98 | -0.70 | 1.93 | 14.36 to 16.36 | -0.421 | 0.330 |
 
-Every corner of both seeds is within 0.6, with no miss; the least margin is at ff, 125 C with seed 11 (-0.544). The untrimmed sigma is 1.95 to 2.27 mV, within the 2.5 mV of the offset budget, and the mean at ff, 125 C is -0.94 to -1.13 mV. The LSB over these samples is 0.40 to 0.54 mV. The sign-off's own 30 samples, the channel's offset_after_cal and the margins are in the design review (DR-25), from a CI run.
+Every corner of both seeds is within 0.6, with no miss; the least margin is at ff, 125 C with seed 11 (-0.488). The untrimmed sigma is 1.73 to 2.20 mV, within the 2.5 mV of the offset budget, and the mean at ff, 125 C is -0.70 to -0.95 mV. The LSB over these samples is 0.44 to 0.59 mV. The sign-off's own 30 samples, the channel's offset_after_cal and the margins are in the design review (DR-25), from a CI run.
 
 ## Cost
 

@@ -17,8 +17,10 @@ set parameter_names {
 proc unity_copies {} {
     set lines {}
     foreach {name msb rest half} {0 0 0 0  31 0 1 0  32 1 0 0  63 1 1 0  h 1 0 1} {
-        lappend lines "xota$name vdd vss vref out$name out$name trimp$name trimn$name ncrs ncas pcas pcrs ortrim_ota"
-        lappend lines "xtrimref$name vdd vss vref ncrs idac$name ortrim_trimref"
+        lappend lines "xiref$name vdd vss iin$name ortrim_iref"
+        lappend lines "xcbias$name vdd vss iin$name ncrs$name ncas$name pcas$name pcrs$name ortrim_cbias"
+        lappend lines "xota$name vdd vss vref out$name out$name trimp$name trimn$name ncrs$name ncas$name pcas$name pcrs$name ortrim_ota"
+        lappend lines "xtrimref$name vdd vss vref ncrs$name idac$name ortrim_trimref"
         lappend lines "xtrimdac$name vdd vss idac$name msb$name [lrepeat 5 rest$name] half$name trimp$name trimn$name ortrim_trimdac"
         lappend lines "cload$name out$name 0 2p"
         foreach {bit level} [list msb $msb rest $rest half $half] {
@@ -53,8 +55,9 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 * bias
-xiref vdd vss iin ortrim_iref
-xcbias vdd vss iin ncrs ncas pcas pcrs ortrim_cbias
+* Each OTA has a bias network of its own, as in the channel. Shared by all seven, the PCRS line carried
+* seven times the source gates that one network drives, and at ss, -40 C it had not risen 3 us after
+* the ramp ended.
 
 * code 32 for the amplifier copies
 xbuf5 high vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2
@@ -68,8 +71,10 @@ xbufh low vss vss vdd vdd half sky130_fd_sc_hd__buf_2
 * OTA with its output held
 * Output 1.2 V and then 0.6 V, each with the input at +1 mV and -1 mV, give gain and transconductance.
 * Then the input is overdriven both ways for the slew currents, and stepped for its capacitance.
-xotam vdd vss inpm innm outm trimpm trimnm ncrs ncas pcas pcrs ortrim_ota
-xtrimrefm vdd vss vref ncrs idacm ortrim_trimref
+xirefm vdd vss iinm ortrim_iref
+xcbiasm vdd vss iinm ncrsm ncasm pcasm pcrsm ortrim_cbias
+xotam vdd vss inpm innm outm trimpm trimnm ncrsm ncasm pcasm pcrsm ortrim_ota
+xtrimrefm vdd vss vref ncrsm idacm ortrim_trimref
 xtrimdacm vdd vss idacm trim5 trim4 trim3 trim2 trim1 trim0 half trimpm trimnm ortrim_trimdac
 vhold outm 0 pwl(0 0 1u 1.2 6u 1.2 6.1u 0.6 8u 0.6 8.1u 0.9)
 vdiff inpm vref pwl(0 0 4u 0 4.01u 1m 5u 1m 5.01u -1m 6u -1m 6.01u 1m 7u 1m 7.01u -1m 8u -1m 8.1u 0.3 9u 0.3 9.1u -0.3 10u -0.3 10.1u 0)
@@ -88,8 +93,10 @@ voutc outc 0 pwl(0 0 1u 1.2 5.3u 1.2 5.5u 1.3)
 vrefc refc 0 pwl(0 0 1u 1.2)
 
 * gain-of-4 loop for its time constant, reset until 4 us, then a 2.5 mV column step at 5 us
-xotal vdd vss vref suml outl trimpl trimnl ncrs ncas pcas pcrs ortrim_ota
-xtrimrefl vdd vss vref ncrs idacl ortrim_trimref
+xirefl vdd vss iinl ortrim_iref
+xcbiasl vdd vss iinl ncrsl ncasl pcasl pcrsl ortrim_cbias
+xotal vdd vss vref suml outl trimpl trimnl ncrsl ncasl pcasl pcrsl ortrim_ota
+xtrimrefl vdd vss vref ncrsl idacl ortrim_trimref
 xtrimdacl vdd vss idacl trim5 trim4 trim3 trim2 trim1 trim0 half trimpl trimnl ortrim_trimdac
 xcapsl coll suml outl ortrim_caps
 xsrstl vdd vss suml outl rst ortrim_switch

@@ -4,31 +4,57 @@
 # Each simulation runs on one thread in a folder of its own, from its command file
 # (run.log.cmd) to the last line of its log (run.log), so the sum of those spans is
 # the processor time of a bench as long as no run waits for a core; on a machine with
-# fewer cores than parallel runs it is more. Fault runs are counted under their fault's name.
+# fewer cores than parallel runs it is more. A command bench (model, logic, flow, booster)
+# is counted from command.log.cmd to command.log in the same way, though the flow runs
+# OpenROAD on two threads, so its processor time can be up to twice its span. A fault is
+# counted from its patch, its build and the runs in its own copy; the run.log of the
+# fault's folder spans those runs as they were made in parallel, so it is left out.
 
-# list every run folder below a folder
-proc run_folders {folder} {
-    set runs {}
-    if {[file exists [file join $folder run.log.cmd]]} {
-        lappend runs $folder
+# the logs that each span one run: NAME.log.cmd to NAME.log
+set run_logs {run command}
+
+# list every run of a bench folder as a pair of command file and log
+proc bench_spans {folder} {
+    set spans {}
+    foreach name $::run_logs {
+        set cmd [file join $folder $name.log.cmd]
+        if {[file exists $cmd]} {
+            lappend spans [list $cmd [file join $folder $name.log]]
+        }
     }
     foreach child [lsort [glob -nocomplain -type d -directory $folder *]] {
-        lappend runs {*}[run_folders $child]
+        lappend spans {*}[bench_spans $child]
     }
-    return $runs
+    return $spans
+}
+
+# list the runs of a fault: its patch and build, then the runs in its copy
+proc fault_spans {folder} {
+    set spans {}
+    foreach name {patch build} {
+        set cmd [file join $folder $name.log.cmd]
+        if {[file exists $cmd]} {
+            lappend spans [list $cmd [file join $folder $name.log]]
+        }
+    }
+    set copy [file join $folder run spec]
+    if {[file isdirectory $copy]} {
+        lappend spans {*}[bench_spans $copy]
+    }
+    return $spans
 }
 
 # pair each run with its bench, or with its fault
 proc collect {folder} {
     set runs {}
     foreach bench [lsort [glob -nocomplain -type d -directory [file join $folder spec] *]] {
-        foreach path [run_folders $bench] {
-            lappend runs [list [file tail $bench] $path]
+        foreach span [bench_spans $bench] {
+            lappend runs [list [file tail $bench] {*}$span]
         }
     }
     foreach fault [lsort [glob -nocomplain -type d -directory [file join $folder faults] *]] {
-        foreach path [run_folders $fault] {
-            lappend runs [list "fault [file tail $fault]" $path]
+        foreach span [fault_spans $fault] {
+            lappend runs [list "fault [file tail $fault]" {*}$span]
         }
     }
     return $runs
@@ -41,14 +67,13 @@ proc bench_times {folder} {
     }
     set totals [dict create]
     foreach run [collect $folder] {
-        lassign $run bench path
-        set log [file join $path run.log]
+        lassign $run bench cmd log
         if {![file exists $log]} {
-            error "$path has no run.log, so the run did not finish"
+            error "[file dirname $log] has no [file tail $log], so the run did not finish"
         }
-        set span [expr {[file mtime $log] - [file mtime [file join $path run.log.cmd]]}]
+        set span [expr {[file mtime $log] - [file mtime $cmd]}]
         if {$span < 0} {
-            error "$path ended before it started"
+            error "[file dirname $log] ended before it started"
         }
         dict update totals $bench entry {
             if {![info exists entry]} { set entry {0 0} }

@@ -72,7 +72,7 @@ The OTA and the trim DAC are drawn in Magic by one Tcl script each (layout/), wi
 | Cell | Area | Layout | Own sign-off |
 |---|---|---|---|
 | ortrim_ota | 6576 um2 (40.9 by 160.8 um) | common-centroid input quad with dummy fingers at both ends; PMOS sources and NMOS sinks interdigitated, cascodes as matched pairs, every device in its own guard ring; metal3 spines beside the stack, inn and out on opposite sides | signoff/ortrim_ota.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, ota_dc_gain 77.3 to 83.7 dB on the drawn OTA alone, fault quad_dummy_on_inn caught by LVS) |
-| ortrim_trimdac | 30781 um2 (225.3 by 136.4 um) | one unit cell (sink and two switches) in an 11 by 11 array; each bit's units symmetric about the centre, the 13 bias diode units inside, a ring of 40 dummy units; trimp and trimn on metal4 branches, 78 fF each | signoff/ortrim_trimdac.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, dac_step_error 0.202 LSB at worst) |
+| ortrim_trimdac | 30781 um2 (225.3 by 136.4 um) | one unit cell (sink and two switches) in an 11 by 11 array; each bit's units symmetric about the centre, the 13 bias diode units inside, a ring of 40 dummy units with the sink and wires but no switches; trimp and trimn on metal4 branches, 78 fF each | signoff/ortrim_trimdac.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, dac_step_error 0.202 LSB at worst) |
 
 ![ortrim_ota](doc/ortrim_ota.png) ![ortrim_trimdac](doc/ortrim_trimdac.png)
 
@@ -109,7 +109,7 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| channel | 1 us supply ramp, pixel, column, ortrim_afe and the trim search in d_cosim; calibrates from cal_en at the ramp's end, then reads a pixel | cal_us, code, offset_mv (the larger of out with S_rst closed and a quarter of out after it opens), gain, power_uw, kick_mv, reset_residue_mv, col_slope_mv_us |
+| channel | 1 us supply ramp, pixel, column, ortrim_afe and the trim search in d_cosim, clocked by an XSPICE oscillator that the analog solver does not see; calibrates from cal_en at the ramp's end, then reads a pixel | cal_us, code, offset_mv (the larger of out with S_rst closed and a quarter of out after it opens), gain, power_uw, kick_mv, reset_residue_mv, col_slope_mv_us |
 | settle | ortrim_afe driven through 10 kOhm and 1 pF of column, 0.8 V steps down and up, then a 10 mV step | settle_us, overshoot_pct |
 | gain | OTA with its bias and the real trim DAC, output servoed to nine levels from 0.40 V to 1.20 V and to 1.26 V at code 32, and at 0.40, 0.80, 1.20 and 1.26 V at codes 0 and 63; stack margins from copies of the stack devices driven at the OTA's node voltages | gain_min_db, gain_cal_db, margin_min_mv |
 | loop | gain-of-4 and unity-gain loops with 1 TOhm across Cf and the real trim DAC at code 32, and the trim reference's loop | pm_deg, pm_reset_deg, pm_trimref_deg, ugf_mhz, out_dc |

@@ -17,11 +17,24 @@ vmarks marks 0 pwl(0 0
 + 20.45u 0
 + 20.5u 0 20.50025u 0 20.5005u 0 20.50075u 0 20.501u 0 20.50125u 0 20.5015u 0 20.50175u 0 20.502u 0
 + 21.5u 0)
+* The search's outputs change 30 ns after a clock edge, at the times below, set by ortrim_cal's cycle
+* counts (20 cycles of wait, then 24 a bit: 4 of reset, 18 of integration, 2 of strobe). With breakpoints
+* only there the solver also resolves the latch's reset as cmp_clk falls; without them it once stepped over
+* it and flipped a held decision, with out at the rail.
+vedgesearch searchedges 0 pwl(0 0
++ 1.0521u 0 1.0531u 0 1.1021u 0 1.1031u 0 3.1521u 0 3.1531u 0 3.6521u 0 3.6531u 0 3.7021u 0 3.7031u 0
++ 5.4521u 0 5.4531u 0 5.5521u 0 5.5531u 0 5.6521u 0 5.6531u 0 5.7021u 0 5.7031u 0 6.0521u 0 6.0531u 0 6.1021u 0 6.1031u 0
++ 7.8521u 0 7.8531u 0 7.9521u 0 7.9531u 0 8.0521u 0 8.0531u 0 8.1021u 0 8.1031u 0 8.4521u 0 8.4531u 0 8.5021u 0 8.5031u 0
++ 10.2521u 0 10.2531u 0 10.3521u 0 10.3531u 0 10.4521u 0 10.4531u 0 10.5021u 0 10.5031u 0 10.8521u 0 10.8531u 0 10.9021u 0 10.9031u 0
++ 12.6521u 0 12.6531u 0 12.7521u 0 12.7531u 0 12.8521u 0 12.8531u 0 12.9021u 0 12.9031u 0 13.2521u 0 13.2531u 0 13.3021u 0 13.3031u 0
++ 15.0521u 0 15.0531u 0 15.1521u 0 15.1531u 0 15.2521u 0 15.2531u 0 15.3021u 0 15.3031u 0 15.6521u 0 15.6531u 0 15.7021u 0 15.7031u 0
++ 17.4521u 0 17.4531u 0 17.5521u 0 17.5531u 0 17.6521u 0 17.6531u 0 17.7521u 0 17.7531u 0)
 vphases phases 0 pwl(0 0 21.6u 0)
 vedges edges 0 pwl(0 0 21.6u 0)
 rmarks marks 0 1meg
 rphases phases 0 1meg
 redges edges 0 1meg
+rsearchedges searchedges 0 1meg
 
 .control
 set num_threads=1

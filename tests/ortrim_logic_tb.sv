@@ -9,7 +9,7 @@ module ortrim_logic_tb;
   localparam int SETS = 4;
 
   function automatic real set_lsb(input int set);
-    return set < 2 ? 0.37e-3 : 0.47e-3;
+    return set < 2 ? 0.44e-3 : 0.59e-3;
   endfunction
 
   function automatic real set_gain(input int set);

@@ -22,44 +22,45 @@ Ortrim is the column readout channel of an automotive camera sensor on SKY130. A
 
 ## Results
 
-From `signoff run signoff/ortrim.toml` in the CI run of commit 4475618 on a clean clone, 2026-12-25 20:45 to 21:16 UTC, copied from its spec/table.md. It ended SIGNOFF PASS, and so did the configurations of the two drawn cells. ortrim_ota and ortrim_trimdac are simulated from their extracted layouts (capacitance only), every other cell from its schematic, which is why the sign-off calls each status "on the schematic". The model, logic and flow rows come from the project's own command benches. Corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, with 30 mismatch samples (seed fixed by the sign-off) where a row takes them. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. It is a stretch row, missed at every corner and listed in signoff/pending.
+From `signoff run signoff/ortrim.toml` in the CI run of commit 9396135 on a clean clone, 2026-12-26 07:51 to 08:09 UTC, copied from its spec/table.md. It ended SIGNOFF PASS, and so did the configurations of the two drawn cells. ortrim_ota and ortrim_trimdac are simulated from their extracted layouts (capacitance only), every other cell from its schematic, which is why the sign-off calls each status "on the schematic". The model, logic and flow rows come from the project's own command benches. Corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, with 30 mismatch samples (seed fixed by the sign-off) where a row takes them. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. It is a stretch row, missed at every corner and listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred offset after calibration, worst of the mismatch run | at most 1 | 0.345 | mV | ss_125C_1v62 sample 26 | 0.02815 | 0.345 | met on the schematic |
-| Calibration done after enable | at most 20 | 16.754 | us | ss_n40C_1v62 sample 1 | 16.754 | 16.754 | met on the schematic |
-| 0.8 V output step into 2 pF, to within 1 mV, slower edge | at most 1.5 | 0.5571 | us | ss_125C_1v62 | 0.45837 | 0.5571 | met on the schematic |
-| OTA open-loop DC gain, least over the 0.8 V output range | at least 66 | 77.36 | dB | ss_125C_1v62 | 77.36 | 83.665 | met on the schematic |
-| Phase margin of the gain-of-4 loop | at least 55 | 88.476 | deg | ss_n40C_1v62 | 88.476 | 89.873 | met on the schematic |
+| Input-referred offset after calibration, worst of the mismatch run | at most 1 | 0.323 | mV | ss_n40C_1v62 sample 26 | 0.0003 | 0.323 | met on the schematic |
+| Calibration done after enable | at most 20 | 16.753 | us | ss_n40C_1v62 sample 1 | 16.753 | 16.753 | met on the schematic |
+| 0.8 V output step into 2 pF, to within 1 mV, slower edge | at most 1.5 | 0.53109 | us | ss_125C_1v62 | 0.43558 | 0.53109 | met on the schematic |
+| OTA open-loop DC gain, least over the 0.8 V output range | at least 66 | 79.96 | dB | ss_n40C_1v62 | 79.96 | 87.318 | met on the schematic |
+| Phase margin of the gain-of-4 loop | at least 55 | 89.02 | deg | ss_n40C_1v62 | 89.02 | 90.222 | met on the schematic |
 | Reference current change from 1.62 V to 1.98 V | at most 2 | 1.1912 | % | ss_n40C_1v62 | 0.60643 | 1.1912 | met on the schematic |
 | Reference within 2% of its final current after the supply ramp ends | at most 10 | 0.3075 | us | ss_n40C_1v62 tramp=1e-06 | 0 | 0.3075 | met on the schematic |
-| Channel power with its bias | at most 380 | 155.68 | uW | tt_027C_1v80 | 155.68 | 155.68 | met on the schematic |
-| Signed untrimmed offset over the trim half range; mean plus and minus three sigma within 0.75 covers four sigma and the mean | at least -0.75, at most 0.75 | -0.71152 |  | ff_125C_1v98, 3sigma of 30 samples | -0.71152 | 0.55999 | met on the schematic |
-| Whole channel, pixel to output, at typical | at least 3.96, at most 4.04 | 3.9986 |  | tt_027C_1v80 | 3.9986 | 3.9986 | met on the schematic |
-| Whole channel, pixel to output | at least 3.96, at most 4.04 | 3.9977 |  | ss_n40C_1v62 | 3.9977 | 3.9991 | met on the schematic |
-| Model against transistors, settled output after a 0.15 V input step | at most 2 | 0.32548 | mV | ff_125C_1v98 | 0.049756 | 0.32548 | met on the schematic |
+| Channel power with its bias | at most 380 | 159.7 | uW | tt_027C_1v80 | 159.7 | 159.7 | met on the schematic |
+| Signed untrimmed offset over the trim half range; mean plus and minus three sigma within 0.75 covers four sigma and the mean | at least -0.75, at most 0.75 | -0.35879 |  | ff_125C_1v98, 3sigma of 30 samples | -0.35879 | 0.32115 | met on the schematic |
+| Whole channel, pixel to output, at typical | at least 3.96, at most 4.04 | 3.9992 |  | tt_027C_1v80 | 3.9992 | 3.9992 | met on the schematic |
+| Whole channel, pixel to output | at least 3.96, at most 4.04 | 3.9982 |  | ss_n40C_1v62 | 3.9982 | 3.9996 | met on the schematic |
+| Model against transistors, settled output after a 0.15 V input step | at most 2 | 0.3642 | mV | ff_125C_1v98 | 0.062312 | 0.3642 | met on the schematic |
 | Self-checking bench of the trim search around the model | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
 | Output bits unknown after reset, in Icarus | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
 | Trim search after OpenROAD, worst setup slack at the slow and fast corners, 5% derate | at least 0 | 4.326 | ns | tt_027C_1v80 | 4.326 | 4.326 | met |
 | Trim search after OpenROAD, worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22471 | ns | tt_027C_1v80 | 0.22471 | 0.22471 | met |
 | Trim search after OpenROAD, routing and antenna violations | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-| Output noise of gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded, estimated from .noise | at most 500 | 710.68 | uV | ff_125C_1v98 | 550.97 | 710.68 | missed on the schematic (stretch) |
-| Offset change, calibrated at 27 C and run at 125 C, worst of the mismatch run | at most 2 | 1.14 | mV | tt_027C_1v80 sample 21 | 0.029545 | 1.14 | met on the schematic (stretch) |
-| out within 20 mV of vref with S_rst open, so the phase margin is that of a working amplifier | at most 20 | 1.5795 | mV | ff_125C_1v98 | 0.2759 | 1.5795 | met on the schematic |
-| out within 20 mV of vref in the noise bench | at most 20 | 1.5796 | mV | ff_125C_1v98 | 0.2759 | 1.5796 | met on the schematic |
-| Least vds - vdsat of the output stack's sources and cascodes at 0.40 V and 1.26 V | at least 50 | 69.137 | mV | ss_125C_1v62 | 69.137 | 74.394 | met on the schematic |
-| Change of out over the last 50 ns of each reset phase of the search | at most 5 | 0.623 | mV | ss_125C_1v62 | 0.114 | 0.623 | met on the schematic |
-| Phase margin of the unity-gain reset loop | at least 55 | 71.546 | deg | ss_n40C_1v62 | 71.546 | 73.526 | met on the schematic |
-| Phase margin of the trim reference's own loop | at least 55 | 75.086 | deg | ff_125C_1v98 | 75.086 | 83.433 | met on the schematic |
-| Move of out for 0.2 mV at the OTA input in one 1.8 us integrate phase of the search, gm*T/C of 100 or more | at least 20 | 22.911 | mV | ss_n40C_1v62 | 22.911 | 30.045 | met on the schematic |
-| Slope of col through the read window, from S_rst opening to the sample of the signal level | at most 1 | 0.52889 | mV/us | ff_125C_1v98 sample 15 | 0.010444 | 0.52889 | met on the schematic |
+| Output noise of gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded, estimated from .noise | at most 500 | 700.83 | uV | ff_125C_1v98 | 552.48 | 700.83 | missed on the schematic (stretch) |
+| Offset change, calibrated at 27 C and run at 125 C, worst of the mismatch run | at most 2 | 0.76545 | mV | tt_027C_1v80 sample 14 | 0.023193 | 0.76545 | met on the schematic (stretch) |
+| out within 20 mV of vref with S_rst open, so the phase margin is that of a working amplifier | at most 20 | 0.61041 | mV | ff_125C_1v98 | 0.071899 | 0.61041 | met on the schematic |
+| out within 20 mV of vref in the noise bench | at most 20 | 0.61041 | mV | ff_125C_1v98 | 0.071899 | 0.61041 | met on the schematic |
+| Least vds - vdsat of the output stack's sources and cascodes at 0.40 V and 1.26 V | at least 50 | 65.42 | mV | ff_125C_1v98 | 65.42 | 71.023 | met on the schematic |
+| Change of out over the last 50 ns of each reset phase of the search, up to 2 ns before S_rst opens | at most 5 | 1.368 | mV | ss_125C_1v62 | 0.314 | 1.368 | met on the schematic |
+| Phase margin of the unity-gain reset loop | at least 55 | 71.102 | deg | ff_125C_1v98 | 71.102 | 73.149 | met on the schematic |
+| Phase margin of the trim reference's own loop | at least 55 | 76.887 | deg | ff_125C_1v98 | 76.887 | 84.314 | met on the schematic |
+| Move of out for 0.2 mV at the OTA input in one 1.8 us integrate phase of the search, gm*T/C of 100 or more | at least 20 | 22.55 | mV | ss_125C_1v62 | 22.55 | 29.673 | met on the schematic |
+| Slope of col through the read window, from S_rst opening to the sample of the signal level | at most 1 | 0.53778 | mV/us | ff_125C_1v98 sample 15 | 0.0011111 | 0.53778 | met on the schematic |
+| Signed untrimmed offset over the trim half range; mean plus and minus three sigma within 0.6 leaves a fifth of the range beyond four sigma and the mean | at least -0.6, at most 0.6 | -0.35879 |  | ff_125C_1v98, 3sigma of 30 samples | -0.35879 | 0.32115 | met on the schematic |
 | Sampling over feedback capacitance on sum, with both switches open, as the model bench measures it for the model | at least 3.98, at most 4.02 | 4.0023 |  | ff_125C_1v98 | 4.0003 | 4.0023 | met on the schematic |
 | Self-checking bench of the trim search around the model, on the flow's routed netlist with the kit's cell models | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-| Phase margin of the PMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 82.465 | deg | ff_125C_1v98 | 82.465 | 83.357 | met on the schematic |
-| Phase margin of the NMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 68.956 | deg | ff_125C_1v98 | 68.956 | 71.384 | met on the schematic |
-| out within 20 mV of vref in the booster bench, so the margins are those of a working amplifier | at most 20 | 1.5796 | mV | ff_125C_1v98 | 0.2759 | 1.5796 | met on the schematic |
+| Phase margin of the PMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 81.04 | deg | tt_027C_1v80 | 81.04 | 81.93 | met on the schematic |
+| Phase margin of the NMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 69.49 | deg | ff_125C_1v98 | 69.49 | 72.974 | met on the schematic |
+| out within 20 mV of vref in the booster bench, so the margins are those of a working amplifier | at most 20 | 0.61041 | mV | ff_125C_1v98 | 0.071899 | 0.61041 | met on the schematic |
 
-In that CI run the whole of `make test` took 1859 s on 8 cores and 203 processor minutes. The project's design review gives the runs behind each case, and the crossings of the specification's ranges.
+In that CI run the whole of `make test` took 1059 s on 8 cores and 106.8 processor minutes (105.0 user, 1.8 system), and the channel bench's 124 runs 48.4 of them. The project's design review gives the runs behind each case, and the crossings of the specification's ranges.
 
 ## Using the channel
 
@@ -71,8 +72,8 @@ The OTA and the trim DAC are drawn in Magic by one Tcl script each (layout/), wi
 
 | Cell | Area | Layout | Own sign-off |
 |---|---|---|---|
-| ortrim_ota | 6576 um2 (40.9 by 160.8 um) | common-centroid input quad with dummy fingers at both ends; PMOS sources and NMOS sinks interdigitated, cascodes as matched pairs, every device in its own guard ring; metal3 spines beside the stack, inn and out on opposite sides | signoff/ortrim_ota.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, ota_dc_gain 77.3 to 83.7 dB on the drawn OTA alone, fault quad_dummy_on_inn caught by LVS) |
-| ortrim_trimdac | 30781 um2 (225.3 by 136.4 um) | one unit cell (sink and two switches) in an 11 by 11 array; each bit's units symmetric about the centre, the 13 bias diode units inside, a ring of 40 dummy units with the sink and wires but no switches; trimp and trimn on metal4 branches, 78 fF each | signoff/ortrim_trimdac.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, dac_step_error 0.202 LSB at worst) |
+| ortrim_ota | 7280 um2 (44.2 by 164.8 um) | common-centroid input quad with dummy fingers at both ends; PMOS sources and NMOS sinks interdigitated, cascodes as matched pairs, every device in its own guard ring; metal3 spines beside the stack, inn and out on opposite sides | signoff/ortrim_ota.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, ota_dc_gain 81.5 to 89.8 dB on the drawn OTA alone, fault quad_dummy_on_inn caught by LVS) |
+| ortrim_trimdac | 30781 um2 (225.4 by 136.6 um) | one unit cell (sink and two switches) in an 11 by 11 array; each bit's units symmetric about the centre, the 13 bias diode units inside, a ring of 40 dummy units with the sink and wires but no switches; trimp and trimn on metal4 branches, 78 fF each | signoff/ortrim_trimdac.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, dac_step_error 0.242 LSB at worst) |
 
 ![ortrim_ota](doc/ortrim_ota.png) ![ortrim_trimdac](doc/ortrim_trimdac.png)
 
@@ -85,14 +86,14 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, compiles the trim search and draws the two layouts |
-| `make sim` | all of that, then the nominal channel testbench at typical, without the mismatch samples (63 s once the build is done) |
+| `make sim` | all of that, then the nominal channel testbench at typical, without the mismatch samples (26 s once the build is done, on 2026-12-26 07:50 UTC) |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | the short benches once at the five crossings of the specification's ranges (outside CI) |
 | `make sweep` | calibrations of 2,000 drawn offsets and the output transfer at each corner on the model, from the last sign-off run, into doc/sweep (outside CI) |
 | `make plots` | the datasheet's curves in doc/ from their benches and the last sign-off run (outside CI) |
 | `make pictures` | the layout PNGs in doc/ (outside CI) |
 
-`.ci/run` installs what the build uses and runs `make test`. With the same work, the CI runs of commits 4475618, 1bac9ac and e2813d1 took 1859 s, 2294 s and 1613 s on 8 cores (203, 264 and 181 processor minutes). Two of them are beyond the 30 minutes that CI aims at, which stands in signoff/pending (ci_time).
+`.ci/run` installs what the build uses and runs `make test`, which ends by printing the processor minutes of each bench and fault (benches/bench_times.tcl) and the open items. The CI run of commit 9396135 took 1059 s on 8 cores and 106.8 processor minutes, within the 1200 s and 140 processor minutes that CI is held to; the channel bench took 48.4 of them (55 allowed). The same commit pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, 2026-12-26 08:10 to 09:05 UTC) took 3269 s and 105.1 processor minutes, and every configuration ended SIGNOFF PASS there too.
 
 | Folder | Contents |
 |---|---|

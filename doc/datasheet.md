@@ -81,29 +81,30 @@ Select the row and raise phi_rst. Out then sits at vref plus the trimmed offset 
 
 ## Electrical characteristics
 
-All figures come from `signoff run signoff/ortrim.toml` in the CI run of commit 4475618 on a clean clone (2026-12-25, from 20:45 UTC), unless a row names another run. The OTA and the trim DAC are simulated from their extracted layouts (capacitance only) and every other cell from its schematic. Typical is tt_027C_1v80 without mismatch, or the mean of its 30 mismatch samples where the row takes samples. Minimum and maximum are taken over the four corners and, where the row takes them, over 30 mismatch samples at each corner.
+All figures come from `signoff run signoff/ortrim.toml` in the CI run of commit 9396135 on a clean clone (2026-12-26, from 07:51 UTC), unless a row names another run. The OTA and the trim DAC are simulated from their extracted layouts (capacitance only) and every other cell from its schematic. Typical is tt_027C_1v80 without mismatch, or the mean of its 30 mismatch samples where the row takes samples. Minimum and maximum are taken over the four corners and, where the row takes them, over 30 mismatch samples at each corner.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Input-referred offset after calibration, magnitude | every corner, 30 samples each | 0.028 | 0.157 | 0.345 | mV | extracted OTA and DAC |
-| Untrimmed offset, mean plus and minus three sigma, over the half range | 30 samples each corner | -0.712 | | 0.560 | | extracted OTA and DAC |
-| Trim LSB | without mismatch | 0.399 | 0.424 | 0.436 | mV | extracted (model bench) |
-| Calibration time from enable | every corner and sample | | 16.754 | 16.754 | us | extracted OTA and DAC |
-| Gain, pixel to output | every corner | 3.9977 | 3.9986 | 3.9991 | V/V | extracted OTA and DAC |
-| Settling of a 0.8 V output step to 1 mV, slower edge | 2 pF load | 0.458 | 0.490 | 0.557 | us | extracted OTA and DAC |
-| OTA open-loop DC gain, least over 0.40 V to 1.26 V | every corner | 77.4 | 83.7 | | dB | extracted OTA |
-| Phase margin, gain-of-4 loop | every corner | 88.5 | 89.6 | | deg | extracted OTA and DAC |
-| Phase margin, unity-gain reset loop | every corner | 71.5 | 72.7 | | deg | extracted OTA and DAC |
+| Input-referred offset after calibration, magnitude | every corner, 30 samples each | 0.0003 | 0.138 | 0.323 | mV | extracted OTA and DAC |
+| Untrimmed offset, mean plus and minus three sigma, over the half range | 30 samples each corner | -0.359 | | 0.321 | | extracted OTA and DAC |
+| Trim LSB | without mismatch | 0.472 | 0.502 | 0.518 | mV | extracted (model bench) |
+| Trim LSB | 30 samples each corner | 0.446 | | 0.566 | mV | extracted OTA and DAC |
+| Calibration time from enable | every corner and sample | | 16.753 | 16.753 | us | extracted OTA and DAC |
+| Gain, pixel to output | every corner | 3.9982 | 3.9992 | 3.9996 | V/V | extracted OTA and DAC |
+| Settling of a 0.8 V output step to 1 mV, slower edge | 2 pF load | 0.436 | 0.469 | 0.531 | us | extracted OTA and DAC |
+| OTA open-loop DC gain, least over 0.40 V to 1.26 V | every corner | 80.0 | 87.3 | | dB | extracted OTA |
+| Phase margin, gain-of-4 loop | every corner | 89.0 | 89.7 | | deg | extracted OTA and DAC |
+| Phase margin, unity-gain reset loop | every corner | 71.1 | 72.3 | | deg | extracted OTA and DAC |
 | Reference current change, 1.62 V to 1.98 V | each corner | 0.61 | 0.84 | 1.19 | % | schematic |
 | Reference start-up after a 1 us or 1 ms supply ramp | every corner | | | 0.31 | us | schematic |
-| Channel power with its bias | 1.8 V, 27 C | | 155.7 | | uW | extracted OTA and DAC |
-| Offset drift, calibrated at 27 C and run at 125 C | tt process, 30 samples | 0.03 | 0.59 | 1.14 | mV | extracted OTA and DAC |
-| Output noise, gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded | every corner, estimate from .noise | 551 | 633 | 711 | uV rms | extracted OTA and DAC |
-| Model against transistors, settled output after a 0.15 V step | every corner | 0.05 | 0.32 | 0.33 | mV | model and extracted |
+| Channel power with its bias | 1.8 V, 27 C | | 159.7 | | uW | extracted OTA and DAC |
+| Offset drift, calibrated at 27 C and run at 125 C | tt process, 30 samples | 0.02 | 0.25 | 0.77 | mV | extracted OTA and DAC |
+| Output noise, gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded | every corner, estimate from .noise | 552 | 631 | 701 | uV rms | extracted OTA and DAC |
+| Model against transistors, settled output after a 0.15 V step | every corner | 0.06 | 0.30 | 0.36 | mV | model and extracted |
 
 The specification holds offset after calibration to 1.0 mV, calibration time to 20 us, settling to 1.5 us, the OTA's DC gain to 66 dB, the phase margin to 55 degrees, the reference's supply change to 2 %, power to 380 uW, and the model to 2 mV. Every one of these rows is met.
 
-The output noise is a stretch row of the specification at 500 uV rms, and it is missed at every corner. ngspice has no periodic noise analysis, so the figure is an estimate from .noise with the switches in their read state. The noise bench prints each device group's share, and the OTA alone contributes 337 to 506 uV of it in the same run, the rest coming from the pixel follower, the column load and the bias. The offset drift, also a stretch row (2 mV), is met.
+The output noise is a stretch row of the specification at 500 uV rms, and it is missed at every corner. ngspice has no periodic noise analysis, so the figure is an estimate from .noise with the switches in their read state. The noise bench prints each device group's share, and the OTA alone contributes 339 to 493 uV of it in the same run, the rest coming from the pixel follower, the column load and the bias. The offset drift, also a stretch row (2 mV), is met.
 
 The OTA and DAC figures hold for the drawn cells. The trim DAC's gate line recovers with a time constant of about 1.2 us after a code change, which the search sees as a small error in its early decisions. The transistor figures above include it.
 
@@ -122,7 +123,7 @@ The trim search is synthesised and routed by the stock OpenROAD flow on sky130_f
 
 The worst setup figure belongs to the 5 ns bound that the constraints put on the release of rst_n (flow/constraint.sdc), so that every register leaves reset in the same cycle. Inputs and outputs are budgeted a fifth of the period each.
 
-The self-checking logic bench (tests/ortrim_logic_tb.sv, run by benches/logic.tcl) calibrates 1,321 untrimmed offsets from -33 to +33 LSB in 0.05 LSB steps for each of four pairs of LSB (0.37 and 0.47 mV) and integration gain (110 and 155), with a latch offset of 5 mV of either sign. It checks the final code, the residual within half an LSB plus the decision error that the model's equations give, cal_done exactly 167 cycles after enable, S_rst and S_cal never closed together, and the read path with the clock stopped. All 5,284 calibrations passed on the RTL and on the routed netlist. The reset test found no unknown output after reset or after any of its releases.
+The self-checking logic bench (tests/ortrim_logic_tb.sv, run by benches/logic.tcl) calibrates 1,321 untrimmed offsets from -33 to +33 LSB in 0.05 LSB steps for each of four pairs of LSB (0.44 and 0.59 mV, the ends of the LSB's spread over 100 mismatch samples since the trim range was widened) and integration gain (110 and 155), with a latch offset of 5 mV of either sign. It checks the final code, the residual within half an LSB plus the decision error that the model's equations give, cal_done exactly 167 cycles after enable, S_rst and S_cal never closed together, and the read path with the clock stopped. All 5,284 calibrations passed on the RTL and on the routed netlist (`signoff sim signoff/ortrim.toml logic` and `flow`, 2026-12-26 08:12 and 08:46 UTC, the flow with the same slacks as in the CI run of commit 9396135, which still had the former pair, 0.37 and 0.47 mV). The reset test found no unknown output after reset or after any of its releases.
 
 ## Model
 
@@ -139,23 +140,23 @@ The model bench (benches/model.tcl) takes every parameter from one transient of 
 
 | Parameter | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | Unit |
 |---|---|---|---|---|---|
-| GAIN, secant over the 0.6 V step | 91.0 | 81.0 | 92.6 | 89.2 | dB |
-| GM | 193.2 | 171.0 | 175.0 | 216.6 | uS |
-| TAU | 72.7 | 82.0 | 81.5 | 62.7 | ns |
+| GAIN, secant over the 0.6 V step | 91.8 | 79.3 | 92.4 | 88.5 | dB |
+| GM | 192.8 | 169.9 | 174.3 | 216.0 | uS |
+| TAU | 72.9 | 80.8 | 81.7 | 63.2 | ns |
 | CS / CF | 4.0003 | 4.0003 | 4.0019 | 4.0023 | |
-| CIN | 119 | 173 | 122 | 115 | fF |
-| LOAD | 2.36 | 2.27 | 2.40 | 2.28 | pF |
-| OFFSET (untrimmed, without mismatch) | -0.714 | -0.494 | -0.948 | -1.784 | mV |
-| LSB | 0.424 | 0.436 | 0.399 | 0.410 | mV |
-| HALF_STEP | -0.210 | -0.215 | -0.198 | -0.202 | mV |
-| SLEW_RISE, SLEW_FALL | 19.4, 19.0 | 14.4, 12.1 | 21.4, 21.1 | 27.2, 27.4 | uA |
-| Model against transistors | 0.32 | 0.20 | 0.05 | 0.33 | mV |
+| CIN | 126 | 174 | 133 | 121 | fF |
+| LOAD | 2.35 | 2.21 | 2.37 | 2.28 | pF |
+| OFFSET (untrimmed, without mismatch) | -0.336 | -0.185 | -0.351 | -0.852 | mV |
+| LSB | 0.502 | 0.518 | 0.472 | 0.485 | mV |
+| HALF_STEP | -0.248 | -0.256 | -0.234 | -0.239 | mV |
+| SLEW_RISE, SLEW_FALL | 19.4, 19.0 | 14.5, 13.1 | 21.5, 21.0 | 27.3, 27.2 | uA |
+| Model against transistors | 0.30 | 0.28 | 0.06 | 0.36 | mV |
 
 The model leaves out noise, the DAC's gate-line recovery after a code change, and the pixel. Use the transistor benches for those.
 
 ## Long records on the model
 
-`make sweep` (model/sweep.tcl) calibrates 2,000 untrimmed offsets at each corner, drawn with a fixed seed from the mean and sigma of that corner's trim_range figures, with the model's parameters from the same sign-off run, and then ramps col by 0.2 V so that out covers the 0.8 V range. doc/sweep holds every record, failures included, and a summary. In the records made from the CI run of commit 4475618 (doc/sweep, 2026-12-25 21:18 UTC), every one of the 8,000 calibrations ended within 0.221 mV of zero offset, and the transfer was a straight line within 0.001 mV, with a gain of 3.9983 to 4.0015 and the full 0.800 V swing at every corner. The model's DAC settles at once, so these records do not show the gate-line recovery described above.
+`make sweep` (model/sweep.tcl) calibrates 2,000 untrimmed offsets at each corner, drawn with a fixed seed from the mean and sigma of that corner's trim_range figures, with the model's parameters from the same sign-off run, and then ramps col by 0.2 V so that out covers the 0.8 V range. doc/sweep holds every record, failures included, and a summary. In the records made from the CI run of commit 9396135 (doc/sweep, 2026-12-26 08:27 UTC), every one of the 8,000 calibrations ended within 0.263 mV of zero offset, and the transfer was a straight line within 0.001 mV, with a gain of 3.9979 to 4.0015 and the full 0.800 V swing at every corner. The model's DAC settles at once, so these records do not show the gate-line recovery described above.
 
 ## Curves
 
@@ -177,6 +178,6 @@ Each curve below was drawn by `make plots` (doc/plots.tcl), which lists the run 
 
 ## Layout
 
-The OTA (6576 um2, 40.9 um by 160.8 um) and the trim DAC (30781 um2, 225.3 um by 136.4 um) are drawn in Magic by one script each (layout/), pass DRC in both of the kit's decks and LVS, and are simulated from their extracted netlists in every bench above. The OTA's input pair is a common-centroid quad with dummy fingers at both ends. The DAC is one unit cell placed as an 11 by 11 array, with each bit's units spread symmetrically about the centre and a ring of dummy units around it. Antenna rules were not run on either cell.
+The OTA (7280 um2, 44.2 um by 164.8 um) and the trim DAC (30781 um2, 225.4 um by 136.6 um) are drawn in Magic by one script each (layout/), pass DRC in both of the kit's decks and LVS, and are simulated from their extracted netlists in every bench above. The OTA's input pair is a common-centroid quad with dummy fingers at both ends. The DAC is one unit cell placed as an 11 by 11 array, with each bit's units spread symmetrically about the centre and a ring of dummy units around it, which keep the sink and the wires but not the switches. Antenna rules were not run on either cell.
 
 ![OTA layout](ortrim_ota.png) ![Trim DAC layout](ortrim_trimdac.png)

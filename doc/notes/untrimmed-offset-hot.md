@@ -74,4 +74,4 @@ Every corner of both seeds is within 0.6, with no miss; the least margin is at f
 
 ## Cost
 
-The kept OTA lowers the reset loop's least phase margin from 71.5 to 71.2 degrees and the PMOS booster's from 82.5 to 81.1 degrees, both at least 16 degrees above their 55 degree rows. The gain-of-4 loop's margin, settling, DC gain and the NMOS booster's margin improve, and the OTA cell grows from 40.9 by 160.8 um to 44.2 by 164.8 um. The wider LSB costs offset_after_cal a part of its margin (Results).
+From the CI runs of commits 4475618 (before) and 9396135 (after): the reset loop's least phase margin fell from 71.5 to 71.1 degrees and the PMOS booster's from 82.5 to 81.0 degrees, both at least 16 degrees above their 55 degree rows but below their figures before the change, which stands in signoff/pending (margins_kept). The gain-of-4 loop's margin (88.5 to 89.0 degrees), settling (0.557 to 0.531 us), DC gain (77.4 to 80.0 dB), the NMOS booster's margin (69.0 to 69.5 degrees), the trim reference's loop (75.1 to 76.9 degrees), the noise estimate (711 to 701 uV at worst) and the drift (1.14 to 0.77 mV at worst) improved. offset_after_cal read 0.323 mV at worst against 0.345 mV, though its quantization step grew by 19 % with the LSB. The output stack's least margin fell from 69.1 to 65.4 mV at the four corners and from 63.2 to 56.9 mV at the crossings of the specification's ranges (design review, runs by hand). The OTA cell grows from 40.9 by 160.8 um to 44.2 by 164.8 um.

@@ -13,15 +13,21 @@
 # the logs that each span one run: NAME.log.cmd to NAME.log
 set run_logs {run command}
 
-# list every run of a bench folder as a pair of command file and log
-proc bench_spans {folder} {
+# pair each NAME.log.cmd in a folder, of the names given, with its NAME.log
+proc folder_spans {folder names} {
     set spans {}
-    foreach name $::run_logs {
+    foreach name $names {
         set cmd [file join $folder $name.log.cmd]
         if {[file exists $cmd]} {
             lappend spans [list $cmd [file join $folder $name.log]]
         }
     }
+    return $spans
+}
+
+# list every run of a bench folder as a pair of command file and log
+proc bench_spans {folder} {
+    set spans [folder_spans $folder $::run_logs]
     foreach child [lsort [glob -nocomplain -type d -directory $folder *]] {
         lappend spans {*}[bench_spans $child]
     }
@@ -30,13 +36,7 @@ proc bench_spans {folder} {
 
 # list the runs of a fault: its patch and build, then the runs in its copy
 proc fault_spans {folder} {
-    set spans {}
-    foreach name {patch build} {
-        set cmd [file join $folder $name.log.cmd]
-        if {[file exists $cmd]} {
-            lappend spans [list $cmd [file join $folder $name.log]]
-        }
-    }
+    set spans [folder_spans $folder {patch build}]
     set copy [file join $folder run spec]
     if {[file isdirectory $copy]} {
         lappend spans {*}[bench_spans $copy]

@@ -219,7 +219,7 @@ extracted, 2026-12-25 17:00 UTC:
 - Every row of these benches met at every crossing.
 
 Then on the circuits of commit 9396135, after the changes of DR-25 (the OTA's sources and PMOS booster, the trim reference at
-48 segments), 2026-12-26 08:24 to 08:26 UTC:
+48 segments), with the OTA and trim DAC extracted, 2026-12-26 08:24 to 08:26 UTC:
 
 - output_stack_margin 56.9 to 70.2 mV (least at ff_125C_1v62), ota_dc_gain 77.2 to 88.3 dB, gain_cal_db
   70.9 dB or more.

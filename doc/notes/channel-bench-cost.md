@@ -13,7 +13,7 @@ Without the clock's breakpoints the solver took far longer steps (2,865 accepted
 
 ## Where the solver needs help
 
-The photodiode is 10 fF, about the gate capacitance of the pixel follower, and ngspice's charge tolerance (chgtol, 1e-14 C) is the whole charge of that node. Its error control therefore does not follow the photodiode through the edges of prst_n and sel, which switch in about 0.1 ns. Single runs of ff_125C_1v98 sample 8 and tt_027C_1v80 sample 1, each deck rerun by hand with the sign-off's start-up file (2026-12-26 05:40 to 06:05 UTC), gave the photodiode 3 ns after the reset device opens:
+The photodiode is 10 fF, about the gate capacitance of the pixel follower, and ngspice's charge tolerance (chgtol, 1e-14 C) is the whole charge of that node. Its error control therefore does not follow the photodiode through the edges of prst_n and sel, which switch in about 0.1 ns. Single runs of ff_125C_1v98 sample 8 and tt_027C_1v80 sample 1, with the OTA and the trim DAC extracted as in every channel run, each deck rerun by hand with the sign-off's start-up file (2026-12-26 05:40 to 06:05 UTC), gave the photodiode 3 ns after the reset device opens:
 
 | Time points | chgtol 1e-14 (V) | chgtol 1e-16 (V) | Run time |
 |---|---|---|---|
@@ -33,7 +33,7 @@ The residue row reads out over the last 50 ns of each reset phase of the search 
 
 ## The figures before and after the clock change
 
-Both runs had the same circuit (the OTA of the note on untrimmed offset when hot, with the trim reference at 57 segments), the same breakpoints through the pixel's edges and the reset phases, and the lighter dummy ring; one had the analog clock, the multiplexers and no breakpoints at the search's edges, the other the bench as committed. `signoff sim signoff/ortrim.toml channel` at the four corners with 30 samples each, 2026-12-26 05:47 to 06:17 UTC and 08:11 to 08:22 UTC, every printed figure of the 124 runs compared:
+Both runs had the same circuit (the OTA of the note on untrimmed offset when hot, with the trim reference at 57 segments, the OTA and the DAC extracted), the same breakpoints through the pixel's edges and the reset phases, and the lighter dummy ring; one had the analog clock, the multiplexers and no breakpoints at the search's edges, the other the bench as committed. `signoff sim signoff/ortrim.toml channel` at the four corners with 30 samples each, 2026-12-26 05:47 to 06:17 UTC and 08:11 to 08:22 UTC, every printed figure of the 124 runs compared:
 
 | Figures | Largest change | Runs beyond 0.02 mV (0.01 % for gain) |
 |---|---|---|

@@ -8,4 +8,4 @@ The model bench ran seven OTAs (five unity-gain copies at the codes, the one wit
 
 ## Fix
 
-Each OTA of the bench has a bias network of its own, as in the channel. The bench then read, at the four corners (2026-12-26 07:05 UTC): GAIN 80.0 to 93.9 dB, GM 170 to 216 uS, and model_agreement 0.032 to 0.336 mV against 2 mV.
+Each OTA of the bench has a bias network of its own, as in the channel. The bench then read, at the four corners with the OTA, the trim DAC and the channel's own step run from their extracted layouts (`signoff sim signoff/ortrim.toml model --samples 0`, 2026-12-26 07:05 UTC): GAIN 80.0 to 93.9 dB, GM 170 to 216 uS, and model_agreement 0.032 to 0.336 mV against 2 mV.

@@ -39,7 +39,9 @@ vclock clock_control 0 0
 aclock clock_control dclk clock
 xbufq cmp_q vss vss vdd vdd cmp_qb sky130_fd_sc_hd__buf_2
 ainputs [rst_n cal_en phi_rst cmp_qb] [drst_n dcal_en dphi_rst dcmp_q] tologic
-alogic [dclk drst_n dcal_en dphi_rst dcmp_q] [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dhalf dsw_rst dsw_cal dcmp_clk dcal_busy dcal_done] search
+atracking [0 0 0 0 0 0 0 0] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dload dtrack] tologic
+alogic [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dload dtrack dclk drst_n dcal_en dphi_rst dcmp_q]
++ [dtrim_end dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dhalf dsw_rst dsw_cal dcmp_clk dcal_busy dcal_done] search
 aoutputs [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dhalf dsw_rst dsw_cal dcmp_clk dcal_busy dcal_done]
 + [ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 lhalf lsw_rst lsw_cal lcmp_clk cal_busy cal_done] fromlogic
 xbuf5 ltrim5 vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2

@@ -90,18 +90,23 @@ proc main {arguments} {
 
     set model [file join $root model ortrim_channel.sv]
     set logic_bench [file join $root tests ortrim_logic_tb.sv]
+    set track_bench [file join $root tests ortrim_track_tb.sv]
     set reset_bench [file join $root tests ortrim_reset_tb.sv]
 
     set logic_image [file join $directory ortrim_logic_tb.vvp]
+    set track_image [file join $directory ortrim_track_tb.vvp]
     set reset_image [file join $directory ortrim_reset_tb.vvp]
     compile_bench $logic_image [list {*}$design $model $logic_bench] $defines
+    compile_bench $track_image [list {*}$design $model $track_bench] $defines
     compile_bench $reset_image [list {*}$design $reset_bench] $defines
 
+    # the search's and the tracking's failures count together
     set failures [run_bench $logic_image [file join $directory ortrim_logic_tb.log] failures]
+    incr failures [run_bench $track_image [file join $directory ortrim_track_tb.log] failures]
     set unknown [run_bench $reset_image [file join $directory ortrim_reset_tb.log] unknown_outputs]
 
     # remove the images, which take about 0.2 GB from the RTL and 0.8 GB from a netlist
-    file delete $logic_image $reset_image
+    file delete $logic_image $track_image $reset_image
 
     puts "failures = $failures"
     puts "unknown_outputs = $unknown"

@@ -25,8 +25,8 @@ export SLOW_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-export DIE_AREA = 0 0 70 70
-export CORE_AREA = 5.52 5.44 64.4 64.6
+export DIE_AREA = 0 0 90 90
+export CORE_AREA = 5.52 5.44 84.64 84.32
 
 # Repair and route
 export HOLD_SLACK_MARGIN = 0.1

@@ -7,8 +7,8 @@ module ortrim_cal #(
     parameter int unsigned RESET_CYCLES = 4,
     parameter int unsigned INTEGRATE_CYCLES = 18,
     parameter int unsigned STROBE_CYCLES = 2,
-    parameter int unsigned HOLD_CYCLES = 45,
-    parameter int unsigned RECOVER_CYCLES = 45,
+    parameter int unsigned HOLD_CYCLES = 60,
+    parameter int unsigned RECOVER_CYCLES = 60,
     parameter int unsigned VOTES = 4
 ) (
     input  logic       clk,

@@ -122,13 +122,17 @@ module ortrim_logic_tb;
           .cal_en(enable),
           .phi_rst(read_reset),
           .cmp_q(cmp_q),
+          .track(1'b0),
+          .load(1'b0),
+          .code_in(6'd0),
           .trim(trim),
           .half(half),
           .sw_rst(sw_rst),
           .sw_cal(sw_cal),
           .cmp_clk(cmp_clk),
           .cal_busy(cal_busy),
-          .cal_done(cal_done)
+          .cal_done(cal_done),
+          .trim_end()
       );
 
       ortrim_channel #(

@@ -12,9 +12,9 @@ module ortrim_track_case #(
 );
 
   // timing of ortrim_cal at its default parameters, in cycles
-  localparam int HOLD = 45;
+  localparam int HOLD = 60;
   localparam int SLOT = HOLD + 18 + 2;
-  localparam int RECOVER = 45;
+  localparam int RECOVER = 60;
   localparam int CHECK_CYCLES = 2 * SLOT + RECOVER;
   localparam int SEARCH_CYCLES = 167;
   localparam int VOTES = 4;
@@ -116,9 +116,19 @@ module ortrim_track_case #(
     $display("FAIL: %s: %s at %t", name, message, $realtime);
   endtask
 
-  // switches break before they make, and the code moves only while cal_busy is high
+  // switches break before they make
   always @(sw_rst or sw_cal) if (sw_rst === 1'b1 && sw_cal === 1'b1) fail("S_rst and S_cal closed together");
-  always @(trim) if (rst_n && cal_busy !== 1'b1) fail($sformatf("trim changed to %0d with cal_busy low", trim));
+
+  // the code moves only while cal_busy is high
+  // Outputs are compared at the falling edges, so that a netlist's gate delays are settled.
+  logic [5:0] last_trim = 6'd32;
+  logic last_busy = 1'b0;
+  always @(negedge clk) begin
+    if (rst_n && trim !== last_trim && cal_busy !== 1'b1 && last_busy !== 1'b1)
+      fail($sformatf("trim changed from %0d to %0d with cal_busy low", last_trim, trim));
+    last_trim <= trim;
+    last_busy <= cal_busy;
+  end
 
   // a read starts with the held code
   always @(negedge phi_rst)
@@ -135,7 +145,7 @@ module ortrim_track_case #(
     cycles = 0;
     while (cal_busy !== 1'b0 && cycles < limit) begin
       @(posedge clk);
-      #1 cycles++;
+      #20 cycles++;
     end
     if (cal_busy !== 1'b0) fail($sformatf("cal_busy still high after %0d cycles", limit));
   endtask
@@ -172,7 +182,7 @@ module ortrim_track_case #(
     previous_offset = offset_at(previous);
     @(negedge clk) track = 1'b1;
     @(posedge clk);
-    #1 if (cal_busy !== 1'b1) fail("track started no check");
+    #20 if (cal_busy !== 1'b1) fail("track started no check");
     @(negedge clk) track = 1'b0;
     wait_idle(CHECK_CYCLES + 5, cycles);
     if (cycles != CHECK_CYCLES) fail($sformatf("check took %0d cycles, expected %0d", cycles, CHECK_CYCLES));
@@ -230,7 +240,7 @@ module ortrim_track_case #(
       1: begin
         cal_en = 1'b1;
         @(negedge clk) cal_en = 1'b0;
-        #1 if (cal_done !== 1'b0) fail("cal_en during a check kept cal_done");
+        #20 if (cal_done !== 1'b0) fail("cal_en during a check kept cal_done");
         wait_idle(SEARCH_CYCLES + 10, cycles);
         if (cal_done !== 1'b1 || trim !== previous) fail($sformatf("the search after a check ended on %0d, cal_done %b", trim, cal_done));
       end
@@ -238,7 +248,7 @@ module ortrim_track_case #(
         code_in = previous + 6'd5;
         load = 1'b1;
         @(negedge clk) load = 1'b0;
-        #1 if (trim !== previous + 6'd5 || cal_done !== 1'b1 || cal_busy !== 1'b1) fail("load during a check was not taken");
+        #20 if (trim !== previous + 6'd5 || cal_done !== 1'b1 || cal_busy !== 1'b1) fail("load during a check was not taken");
         wait_idle(RECOVER + 5, cycles);
         if (cycles != RECOVER) fail($sformatf("load during a check recovered for %0d cycles", cycles));
         if (trim !== previous + 6'd5) fail("load during a check kept another code");
@@ -256,7 +266,7 @@ module ortrim_track_case #(
       end
       4: begin
         rst_n = 1'b0;
-        #1 if (cal_busy !== 1'b0 || cal_done !== 1'b0 || trim !== 6'd32 || sw_cal !== 1'b0)
+        #20 if (cal_busy !== 1'b0 || cal_done !== 1'b0 || trim !== 6'd32 || sw_cal !== 1'b0)
           fail("reset during a check left state behind");
         @(negedge clk) rst_n = 1'b1;
         repeat (2) @(negedge clk);

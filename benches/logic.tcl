@@ -20,12 +20,21 @@ proc read_figure {log name} {
     return $value
 }
 
-# compile one testbench
-proc compile_bench {image sources defines} {
+# start compiling one testbench
+proc start_compile {image sources defines} {
     puts stderr "logic: compiling [file tail [lindex $sources end]]"
-    if {[catch {exec iverilog -g2012 {*}$defines -o $image {*}$sources 2>@1} message]} {
+    return [open |[list iverilog -g2012 {*}$defines -o $image {*}$sources 2>@1] r]
+}
+
+# wait for a compilation to end
+proc finish_compile {pipe sources} {
+    set message [read $pipe]
+    if {[catch {close $pipe} status]} {
+        if {$message eq ""} {
+            set message $status
+        }
         # keep the head of the message, as a wrong netlist gives an error for every instance
-        set lines [split $message \n]
+        set lines [split [string trimright $message] \n]
         if {[llength $lines] > 20} {
             set message "[join [lrange $lines 0 19] \n]\n([expr {[llength $lines] - 20}] more lines)"
         }
@@ -33,11 +42,20 @@ proc compile_bench {image sources defines} {
     }
 }
 
-# run one testbench, pass its lines on as progress and keep its log
-proc run_bench {image log_path name} {
+# compile one testbench
+proc compile_bench {image sources defines} {
+    finish_compile [start_compile $image $sources $defines] $sources
+}
+
+# start one testbench
+proc start_bench {image} {
+    puts stderr "logic: running [file rootname [file tail $image]]"
+    return [open |[list vvp -n $image 2>@1] r]
+}
+
+# read a started testbench to its end, pass its lines on as progress and keep its log
+proc finish_bench {pipe image log_path name} {
     set bench [file rootname [file tail $image]]
-    puts stderr "logic: running $bench"
-    set pipe [open |[list vvp -n $image 2>@1] r]
     set log ""
     while {[gets $pipe line] >= 0} {
         puts stderr "$bench: $line"
@@ -51,6 +69,11 @@ proc run_bench {image log_path name} {
         error "$bench stopped with an error: $message"
     }
     return [read_figure $log $name]
+}
+
+# run one testbench, pass its lines on as progress and keep its log
+proc run_bench {image log_path name} {
+    return [finish_bench [start_bench $image] $image $log_path $name]
 }
 
 # compile and run both testbenches, on the RTL or on a gate-level netlist
@@ -93,20 +116,39 @@ proc main {arguments} {
     set track_bench [file join $root tests ortrim_track_tb.sv]
     set reset_bench [file join $root tests ortrim_reset_tb.sv]
 
-    set logic_image [file join $directory ortrim_logic_tb.vvp]
+    # The search's four sets run as two copies side by side, each with half the instances, which
+    # halves the time of a netlist's run; the flow that calls it has two threads.
+    set halves {}
+    set compiles {}
+    set sources [list {*}$design $model $logic_bench]
+    foreach {first last} {0 1 2 3} {
+        set image [file join $directory ortrim_logic_tb_$first$last.vvp]
+        lappend compiles [start_compile $image $sources \
+            [list {*}$defines -Portrim_logic_tb.FIRST_SET=$first -Portrim_logic_tb.LAST_SET=$last]]
+        lappend halves $image
+    }
+    foreach pipe $compiles {
+        finish_compile $pipe $sources
+    }
     set track_image [file join $directory ortrim_track_tb.vvp]
     set reset_image [file join $directory ortrim_reset_tb.vvp]
-    compile_bench $logic_image [list {*}$design $model $logic_bench] $defines
     compile_bench $track_image [list {*}$design $model $track_bench] $defines
     compile_bench $reset_image [list {*}$design $reset_bench] $defines
 
     # the search's and the tracking's failures count together
-    set failures [run_bench $logic_image [file join $directory ortrim_logic_tb.log] failures]
+    set pipes {}
+    foreach image $halves {
+        lappend pipes [start_bench $image]
+    }
+    set failures 0
+    foreach pipe $pipes image $halves {
+        incr failures [finish_bench $pipe $image [file rootname $image].log failures]
+    }
     incr failures [run_bench $track_image [file join $directory ortrim_track_tb.log] failures]
     set unknown [run_bench $reset_image [file join $directory ortrim_reset_tb.log] unknown_outputs]
 
-    # remove the images, which take about 0.2 GB from the RTL and 0.8 GB from a netlist
-    file delete $logic_image $track_image $reset_image
+    # remove the images, which take about 0.2 GB from the RTL and 2 GB from a netlist
+    file delete {*}$halves $track_image $reset_image
 
     puts "failures = $failures"
     puts "unknown_outputs = $unknown"

@@ -180,7 +180,7 @@ proc logic_wave {changes} {
 # lay out the loads and checks in time
 # Stimuli change 48 ns after a rising clock edge, which falls at 22.1 ns and every 100 ns after.
 # Each step waits its pause, loads a code with a planted offset, waits out the recovery and makes
-# one check.
+# one check. A step ends on the clock edge at which the logic lowers cal_busy.
 proc schedule {steps hold recover} {
     set period 100e-9
     set check_cycles [expr {2 * ($hold + 20) + $recover}]
@@ -192,7 +192,7 @@ proc schedule {steps hold recover} {
         set load [expr {($cycle + 1) * $period + 70e-9}]
         set track_cycle [expr {$cycle + 1 + $recover + 4}]
         set track [expr {$track_cycle * $period + 70e-9}]
-        set end [expr {($track_cycle + 1 + $check_cycles) * $period + 52.1e-9}]
+        set end [expr {($track_cycle + 1 + $check_cycles) * $period + 22.1e-9}]
         lappend events [dict create code $code plant $plant change $change load $load track $track end $end]
         set cycle [expr {$track_cycle + $check_cycles + 4}]
     }

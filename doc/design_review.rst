@@ -152,18 +152,18 @@ reviews. "Runs by hand" are listed below the table.
    * - DR-26
      - A trial code of the tracking mode kicks the DAC's gate line just before the decision that it serves. Across the major carries the offset is still 0.35 to 0.41 mV from its final value 1 us after a one-code step, and its average over an integrate window 0.4 to 2.2 us after the step is 0.30 to 0.35 mV off, nearly one LSB.
      - Blocks tracking
-     - Each decision waits after its code change until the kick is below a tenth of an LSB, and cal_busy stays high until the held code has recovered the same way; the wait is sized from a transistor run at the worst carry and corner.
-     - Not built yet: the tracking bench's votes at the major carries with a planted input offset, and a read after a check against one made 10 us later, come with the tracking mode (signoff/pending: tracking).
+     - Each trial code is held with S_rst closed for 60 cycles before its integrate phase, and the held code for 60 cycles after the check with cal_busy high. The wait comes from a transistor run of every code change that a check makes at the three major carries, at four corners: the worst, 47 to 49 at ss_125C_1v62, is within a tenth of an LSB after 4.26 us and within 0.015 mV after 6 us (note: tracking waits).
+     - Tracking bench at the four corners, OTA and DAC extracted (runs by hand, below): with the zero planted a tenth of an LSB (0.043 to 0.063 mV) from the trial code across each carry, on the side away from which the change kicks the offset, every one of the 24 decisions agreed with the operating points' signs (row tracking_carries). The same bench with the hold cut to 24 cycles at ss_125C_1v62 got 2 of the 6 decisions wrong (codes 15 and 47), so the row sees a short wait. The offset read as cal_busy falls moved by 1.3 uV at most over the next 10 us (row tracking_read_settled, 0.05 mV).
    * - DR-27
      - Checks at half an LSB on each side of the code, with hysteresis only after a move, let a column whose zero lies near an edge vote outward about one time in three, so its code and its level in the image flicker.
      - Blocks tracking
-     - Checks at one LSB on each side with the half-LSB cell off, so a code that has just moved sits in the middle of its band.
-     - Not built yet: the model record of 2,000 columns and 10,000 frames at each corner, and a logic-bench case with outward votes forced at the half-LSB edge for eight checks, come with the tracking mode (signoff/pending: tracking).
+     - Checks at one LSB on each side with the half-LSB cell off, so a code that has just moved sits in the middle of its band; four equal votes in a row to move, and a hold vote clears the count.
+     - Logic bench (runs by hand, below): with the zero half an LSB from the searched code on either side and a latch that votes outward whenever the trial code's offset lies within half an LSB of zero, eight checks left the code where the search put it; three outward votes and a hold, four times over, moved no code. Model record at one temperature: MODEL_FRAMES.
    * - DR-28
      - The simulation budget did not close: the channel bench took 110 of 183 processor minutes in CI, and a tracking bench that ran the search and then several checks in one deck would be about six channel transients, which d_cosim can't chain.
      - Blocks CI time
-     - A budget for every bench (140 processor minutes and 1200 s on 8 cores in all). The channel bench's clock is an XSPICE oscillator that the analog solver does not see, with breakpoints where the solver's own error control does not follow the photodiode or the residue; the DAC's dummy units carry no switches (note: channel bench cost and the solver's time points). CI prints the processor minutes of each bench and fault (benches/bench_times.tcl). The tracking bench, still to come, finds its code by a DC search and runs one transient.
-     - CI run of commit 9396135 on 8 cores: 1059 s and 106.8 processor minutes, of which the channel bench's 124 runs took 48.4, trim 14.3, drift 9.1, model 6.8, flow 4.6, the faults 9.4 and each other bench 2.2 or less (bench times printed by that run). The same commit pinned to two cores: 3269 s and 105.1 processor minutes (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, 2026-12-26 08:10 to 09:05 UTC), every configuration SIGNOFF PASS. `make sim` 26 s. The oscillator against the analog clock on one circuit, 124 runs each (runs by hand, below): every figure that a row reads moved by 0.02 mV or less, or 0.0073 % for gain, but col_slope_mv_us (0.022 mV/us in 3 runs); no code changed, and the residue moved by 0.002 mV at most; the column levels moved by up to 0.164 mV, which stands in signoff/pending as channel_agreement. The extracted DAC holds 289 devices (377 before), and its own configuration reads dac_step_error 0.242 LSB at worst in the sign-off run (0.202 LSB with the switched dummies; mean 0.097 against 0.089 LSB over the 120 samples of that draw, and 0.091 against 0.100 LSB with seed 7, runs by hand, below).
+     - A budget for every bench (140 processor minutes and 1200 s on 8 cores in all). The channel bench's clock is an XSPICE oscillator that the analog solver does not see, with breakpoints where the solver's own error control does not follow the photodiode or the residue; the DAC's dummy units carry no switches (note: channel bench cost and the solver's time points). CI prints the processor minutes of each bench and fault (benches/bench_times.tcl). The tracking bench is a command bench: a DC search for the code and the planted offsets, then one transient of six loads and checks (note: tracking bench cost).
+     - CI run of commit 9396135 on 8 cores: 1059 s and 106.8 processor minutes, of which the channel bench's 124 runs took 48.4, trim 14.3, drift 9.1, model 6.8, flow 4.6, the faults 9.4 and each other bench 2.2 or less (bench times printed by that run). The same commit pinned to two cores: 3269 s and 105.1 processor minutes (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, 2026-12-26 08:10 to 09:05 UTC), every configuration SIGNOFF PASS. `make sim` 26 s. The oscillator against the analog clock on one circuit, 124 runs each (runs by hand, below): every figure that a row reads moved by 0.02 mV or less, or 0.0073 % for gain, but col_slope_mv_us (0.022 mV/us in 3 runs); no code changed, and the residue moved by 0.002 mV at most; the column levels moved by up to 0.164 mV, which stands in signoff/pending as channel_agreement. The extracted DAC holds 289 devices (377 before), and its own configuration reads dac_step_error 0.242 LSB at worst in the sign-off run (0.202 LSB with the switched dummies; mean 0.097 against 0.089 LSB over the 120 samples of that draw, and 0.091 against 0.100 LSB with seed 7, runs by hand, below). Tracking bench: 1.6 processor minutes a corner run by hand, four corners side by side (below), against its budget of 10 for the four.
    * - DR-29
      - Three rows proposed for the drawn cells could not fail for the slip that they guard: the switch's 2 fC, the trim reference's Iu against its own resistor, and the column load from 0.6 V, above the 0.57 V that col reaches at 1.62 V.
      - Risks the drawn cells' rows
@@ -173,7 +173,7 @@ reviews. "Runs by hand" are listed below the table.
      - A tracking check at code 63 would try code 0 and step there after four frames, and a vote count kept across a load or a restart can hold a code two LSB off.
      - Blocks tracking
      - The up decision is skipped at 63 and the down decision at 0, trim_end reports a code at either end, and load, cal_en and rst_n clear the vote count.
-     - Not built yet: logic-bench cases at codes 0 and 63 with the latch forced outward for eight checks, and a load two LSB off after a move, come with the tracking mode (signoff/pending: tracking).
+     - Logic bench (runs by hand, below): at codes 0 and 63 with the latch forced outward for eight checks the code stayed and no trial code wrapped; after a search, a move and three more votes, a load two LSB off on the side that returns to the searched code held for three checks, moved after the fourth and ended on the searched code after eight, where it stayed. cal_en, load, track, phi_rst and rst_n at seven points of a check each gave the documented result. The planted slip tracking_hold_count (a hold vote that keeps the count) fails the logic bench.
 
 Runs by hand
 ------------

@@ -1,7 +1,11 @@
 // Trim search around the channel model
 `timescale 1ns / 1ps
 
-module ortrim_logic_tb;
+module ortrim_logic_tb #(
+    // sets run by this copy, so that a netlist's run can be split in two
+    parameter int FIRST_SET = 0,
+    parameter int LAST_SET = 3
+);
 
   // LSB and integration gain sets
   // Each end of the three-sigma LSB spread meets each end of the gain spread, widened a little
@@ -101,7 +105,7 @@ module ortrim_logic_tb;
   endfunction
 
   // channels under test
-  for (genvar set = 0; set < SETS; set++) begin : gen_set
+  for (genvar set = FIRST_SET; set <= LAST_SET; set++) begin : gen_set
     for (genvar index = 0; index < OFFSETS; index++) begin : gen_channel
       wire clock, reset_n, enable, read_reset;
       real reference = VREF, column = COL, out;
@@ -243,7 +247,7 @@ module ortrim_logic_tb;
   task automatic check_read_path(input logic level);
     int misses;
     misses = 0;
-    for (int set = 0; set < SETS; set++)
+    for (int set = FIRST_SET; set <= LAST_SET; set++)
       for (int index = 0; index < OFFSETS; index++)
         if (switch_reset[set][index] !== level || switch_cal[set][index] !== 1'b0
             || code[set][index] !== held[set][index]) begin
@@ -257,7 +261,7 @@ module ortrim_logic_tb;
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
-    $display("calibrating %0d sets of %0d offsets from %.2f to %.2f LSB", SETS, OFFSETS,
+    $display("calibrating sets %0d to %0d of %0d offsets from %.2f to %.2f LSB", FIRST_SET, LAST_SET, OFFSETS,
              offset_lsb(0), offset_lsb(OFFSETS - 1));
 
     // release reset, then enable between clock edges
@@ -278,7 +282,7 @@ module ortrim_logic_tb;
     -> sample;
     #1;
 
-    for (int set = 0; set < SETS; set++) begin
+    for (int set = FIRST_SET; set <= LAST_SET; set++) begin
       int misses;
       real worst;
       misses = 0;
@@ -290,7 +294,7 @@ module ortrim_logic_tb;
     end
 
     // toggle phi_rst with the clock stopped
-    for (int set = 0; set < SETS; set++)
+    for (int set = FIRST_SET; set <= LAST_SET; set++)
       for (int index = 0; index < OFFSETS; index++) held[set][index] = code[set][index];
     repeat (2) begin
       #20 phi_rst = 1'b1;

@@ -287,10 +287,11 @@ module ortrim_track_case #(
       BROKEN_RUNS = 6;
 
   // drift rates in LSB per frame, both signs
+  // The warm-ups drift by about 0.02 LSB per frame, so these cover faster drift.
   function automatic real drift_rate(input int variant);
     case (variant / 2)
-      0: drift_rate = 0.01;
-      1: drift_rate = 0.05;
+      0: drift_rate = 0.05;
+      1: drift_rate = 0.1;
       default: drift_rate = 0.2;
     endcase
     if (variant % 2) drift_rate = -drift_rate;

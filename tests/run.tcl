@@ -59,6 +59,7 @@ proc run_script {name path} {
 
 run_bench ortrim_cal_tb {rtl/ortrim_cal.sv tests/ortrim_cal_tb.sv}
 run_script booster_test tests/booster_test.tcl
+run_script tracking_test tests/tracking_test.tcl
 run_script wire_caps_test tests/wire_caps_test.tcl
 run_script flow_test tests/flow_test.tcl
 run_script logic_test tests/logic_test.tcl

@@ -17,7 +17,8 @@ Ortrim is the column readout channel of an automotive camera sensor on SKY130. A
                  trimref (Iu tracks gm) ─┘     │             │  vs vref │
    iref (beta multiplier) ── four-level bias ──┘             └────┬─────┘
                                                                  cmp_clk
-   ortrim_cal (SystemVerilog): clk, rst_n, cal_en, phi_rst, cmp_q ─> trim, half, sw_rst, sw_cal, cmp_clk, cal_done
+   ortrim_cal (SystemVerilog): clk, rst_n, cal_en, phi_rst, cmp_q, track, load, code_in
+                               ─> trim, half, sw_rst, sw_cal, cmp_clk, cal_busy, cal_done, trim_end
 ```
 
 ## Results
@@ -64,7 +65,7 @@ In that CI run the whole of `make test` took 1059 s on 8 cores and 106.8 process
 
 ## Using the channel
 
-The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, the calibration and read sequences with their timing, the electrical characteristics over the corners and the mismatch run, the real-number model with its parameters, the logic after OpenROAD, and the main curves. The analog front end `ortrim_afe` (spice/ortrim_afe.spice) contains every analog block but the pixel, and the trim search `ortrim_cal` (rtl/ortrim_cal.sv) sequences it. The model of the channel for chip-level simulation is model/ortrim_channel.sv.
+The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, the calibration and read sequences with their timing, the electrical characteristics over the corners and the mismatch run, the real-number model with its parameters, the logic after OpenROAD, and the main curves. The analog front end `ortrim_afe` (spice/ortrim_afe.spice) contains every analog block but the pixel, and the trim search `ortrim_cal` (rtl/ortrim_cal.sv) sequences it. Between frames, a rising edge of track makes ortrim_cal check the held code, which it moves by one step after four equal votes, so the offset follows the temperature as the camera warms up (datasheet, section Tracking between frames). The model of the channel for chip-level simulation is model/ortrim_channel.sv.
 
 ## Drawn blocks
 
@@ -103,7 +104,7 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 | rtl/ | the trim search and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model of the channel, and the sweep that runs it over long records |
 | flow/ | the OpenROAD flow of the trim search on sky130_fd_sc_hd, its constraints and its timing script |
-| benches/ | ngspice testbenches, one for each analysis (below), and the Tcl command benches (model, logic, booster) and measurements, each with its own tests |
+| benches/ | ngspice testbenches, one for each analysis (below), the Tcl command benches (model, logic, booster, tracking) and measurements, each with its own tests, and logic.inc, the trim search's d_cosim hookup that the channel and tracking benches share |
 | signoff/ | sign-off configurations, the locked limits, the pending list, and the crossing configuration (signoff/crossings, outside CI) |
 | tests/ | the project's own tests, their cases, and the planted faults (tests/faults) |
 | doc/ | datasheet, design review, design notes, the model's records (doc/sweep) and the PNGs |
@@ -121,9 +122,10 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 | noise | pixel follower, column and ortrim_afe amplifying, .noise from 1 Hz to 10 MHz (an estimate), with each device group's share | out_uv (pixel reset device left out), follower_uv, ota_uv and the other groups |
 | drift | DC search for the code at the corner, the same code read at 125 C | drift_mv |
 | model | command (benches/model.tcl): one transient of the OTA, trim DAC, capacitors and switch, each alone with the bias, gives the model's parameters; the model and the transistor channel then take the same 0.15 V column step | error_mv, cap_ratio, gain_db, gm_us, tau_ns, lsb_mv, offset_mv and the other parameters |
-| logic | command (benches/logic.tcl): the self-checking Icarus bench of ortrim_cal around the model, and the reset test | failures, unknown_outputs |
+| logic | command (benches/logic.tcl): the self-checking Icarus benches of ortrim_cal around the model, the search's (tests/ortrim_logic_tb.sv) and the tracking's (tests/ortrim_track_tb.sv), and the reset test | failures, unknown_outputs |
+| tracking | command (benches/tracking.tcl): a DC search for the code at the corner and the offsets to plant at the major carries, then one transient of the front end and the logic in d_cosim that loads c + 2, c - 2 and c, each followed by a check, and then each carry's code with its planted zero and a check | vote_1 to vote_3, votes_astray, carry_mismatches, carry_offset_15, _31 and _47, offset_mv, read_change_mv, offset_dc_mv |
 | flow | command (flow/run.tcl): ortrim_cal through OpenROAD-flow-scripts at the slow and fast corners, then the logic bench on the routed netlist | setup_slack_ns, hold_slack_ns, violations, gate_failures |
 | gain (signoff/ortrim_ota.toml, benches/ota_gain.sp) | the drawn OTA alone, biased by bench devices | gain_min_db |
 | dac (signoff/ortrim_trimdac.toml, benches/dac_steps.sp) | the drawn DAC alone at all 64 codes, idac and the folding-node level set per corner | step_error_lsb, lsb_na, half_na |
 
-benches/wire_caps.tcl sums the extracted capacitance of chosen nets (`tclsh benches/wire_caps.tcl build/extracted/ortrim_trimdac.spice trimp trimn`).
+benches/dac_kick.sp steps the trim code through every change that a tracking check makes at the major carries and prints how long the offset takes to settle to a tenth of an LSB. It sized the check's waits and runs by hand only, through its own configuration (`signoff sim signoff/kick/ortrim_kick.toml kick --corner ss_125C_1v62 --samples 0`). benches/wire_caps.tcl sums the extracted capacitance of chosen nets (`tclsh benches/wire_caps.tcl build/extracted/ortrim_trimdac.spice trimp trimn`).

@@ -21,7 +21,8 @@ The channel consists of a 3T pixel and a cascoded NMOS column load, a capacitive
                  trimref (Iu tracks gm) ─┘     │             │  vs vref │
    iref (beta multiplier) ── four-level bias ──┘             └────┬─────┘
                                                                  cmp_clk
-   ortrim_cal (SystemVerilog): clk, rst_n, cal_en, phi_rst, cmp_q ─> trim, half, sw_rst, sw_cal, cmp_clk, cal_done
+   ortrim_cal (SystemVerilog): clk, rst_n, cal_en, phi_rst, cmp_q, track, load, code_in
+                               ─> trim, half, sw_rst, sw_cal, cmp_clk, cal_busy, cal_done, trim_end
 ```
 
 The analog front end `ortrim_afe` (spice/ortrim_afe.spice) holds every analog block but the pixel. You connect it to the trim search `ortrim_cal` (rtl/ortrim_cal.sv), whose outputs drive the front end through sky130_fd_sc_hd buffers on the channel's own supply.
@@ -44,11 +45,15 @@ The analog front end `ortrim_afe` (spice/ortrim_afe.spice) holds every analog bl
 | clk | input | 10 MHz clock |
 | rst_n | input | asynchronous reset, active low, which returns the code to 100000 |
 | cal_en | input | a rising edge, sampled by clk, starts a calibration (a high level when rst_n is released counts as one) |
-| phi_rst | input | outside calibration, sw_rst follows it through gates alone |
+| phi_rst | input | while cal_busy is low, sw_rst follows it through gates alone |
 | cmp_q | input | latch decision |
-| trim[5:0], half | output | trim code, held after calibration |
+| track | input | a rising edge, sampled by clk, starts one tracking check; ignored unless cal_done is high and cal_busy low |
+| load, code_in[5:0] | input | a rising edge of load, sampled by clk, writes code_in into the held code, sets cal_done and clears the vote count |
+| trim[5:0], half | output | trim code, held after calibration; a trial code only while cal_busy is high |
 | sw_rst, sw_cal, cmp_clk | output | switch and latch controls, with S_rst and S_cal breaking before they make |
-| cal_busy, cal_done | output | calibration running, and calibration finished with the code held |
+| cal_busy | output | a search, a check or the DAC's recovery after a check or a load is running; out must not be sampled |
+| cal_done | output | a code is held, from a search or a load |
+| trim_end | output | the held code is 0 or 63, so tracking can move it one way only |
 
 ## Operating conditions
 
@@ -78,6 +83,26 @@ cal_done rises 167 cycles after the clock edge that samples cal_en, and the code
 ## Reading a pixel
 
 Select the row and raise phi_rst. Out then sits at vref plus the trimmed offset while col holds the signal level. Let phi_rst fall, wait at least 0.5 us, and reset the pixel. Out falls by four times the rise of col, and you sample it once col is static. The photocurrent must not flow while out is sampled, because the loop lags a moving column.
+
+## Tracking between frames
+
+A power-up calibration holds the offset at the temperature of the power-up, and the offset moves by up to about 0.8 mV from 27 C to 125 C. Tracking checks the held code c once a frame and moves it by one step when the offset has drifted by a whole LSB, so a camera that starts cold keeps its offset while it warms up.
+
+Raise track once in each vertical blanking, with no row selected and col static, and wait for cal_busy to fall before the first row of the next frame. A check makes two decisions with the half-LSB cell off, each a hold, an integrate phase and a strobe as in the search:
+
+| Phase | Trim code | S_rst | S_cal | Cycles at 10 MHz |
+|---|---|---|---|---|
+| hold while the DAC recovers, ending with the reset phase | c + 1 | closed | open | 60 |
+| integrate open loop, then strobe | c + 1 | open | closed | 20 |
+| hold while the DAC recovers, ending with the reset phase | c - 1 | closed | open | 60 |
+| integrate open loop, then strobe | c - 1 | open | closed | 20 |
+| recovery of the held code, cal_busy still high | c, or c + 1 or c - 1 after a move | closed | open | 60 |
+
+A check therefore takes 220 cycles (22 us) from the clock edge that samples track to the fall of cal_busy. The first decision votes up if the offset at c + 1 is still negative, and the second votes down if the offset at c - 1 is still positive. Anything else, including votes both ways, is a hold. The code moves by one after four equal votes in a row, and a hold vote, a load, cal_en and rst_n clear the count. A code therefore holds while its offset lies within one LSB of zero on either side, and a code that has just moved sits near the middle of its new band, so decision noise at the edge of a band does not make a column's level step back and forth from frame to frame. At code 63 the up decision is skipped and at code 0 the down decision, and trim_end reports either end.
+
+Each code change kicks the DAC's gate line, which recovers with a time constant of 1.0 to 1.5 us. The 60-cycle holds are sized from a transistor run at the major carries (15 to 16, 31 to 32, 47 to 48), where a change switches 31 or more units. At the worst carry and corner (47 to 49 at ss_125C_1v62) the offset is within a tenth of an LSB of its final value 4.26 us after the change, and within 0.015 mV after 6 us. The search at power-up does not wait in this way, and its figures above include the kick.
+
+S_rst belongs to the check while cal_busy is high, so phi_rst has no effect then. As a check starts, S_rst is open for the first half cycle, whatever phi_rst was, because the switches close half a cycle after their phase begins. A rising edge of cal_en during a check abandons it and starts the full search, and a load abandons it and takes the loaded code, after which cal_busy stays high for the 60-cycle recovery. A track edge during a check is ignored. The code changes only at the end of a check, so a read never sees a trial code.
 
 ## Electrical characteristics
 
@@ -110,20 +135,32 @@ The OTA and DAC figures hold for the drawn cells. The trim DAC's gate line recov
 
 ## Logic
 
-The trim search is synthesised and routed by the stock OpenROAD flow on sky130_fd_sc_hd (flow/run.tcl) at 10 MHz, timed at the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty corners with a 5 % derate. The Liberty files nearest the channel's supply range are those at 1.60 V and 1.95 V, and none reaches 125 C.
+The trim search and the tracking are synthesised and routed by the stock OpenROAD flow on sky130_fd_sc_hd (flow/run.tcl) at 10 MHz, timed at the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty corners with a 5 % derate. The Liberty files nearest the channel's supply range are those at 1.60 V and 1.95 V, and none reaches 125 C. The figures below come from `signoff sim signoff/ortrim.toml flow` (2026-12-26, 12:55 to 13:09 UTC) on the logic as it stands.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Standard cells after routing, without fill | 220, of which 26 flip-flops | |
-| Die | 70 um by 70 um, 53 % utilisation | |
-| Worst setup slack over both corners | 4.33 ns | 0 |
-| Worst hold slack over both corners | 0.225 ns | 0 |
+| Standard cells after routing, without fill and taps | 393, of which 40 flip-flops | |
+| Die | 90 um by 90 um, 57 % utilisation | |
+| Worst setup slack over both corners | 3.73 ns | 0 |
+| Worst hold slack over both corners | 0.177 ns | 0 |
 | Routing and antenna violations | 0 | 0 |
 | Logic bench failures on the routed netlist | 0 | 0 |
 
 The worst setup figure belongs to the 5 ns bound that the constraints put on the release of rst_n (flow/constraint.sdc), so that every register leaves reset in the same cycle. Inputs and outputs are budgeted a fifth of the period each.
 
-The self-checking logic bench (tests/ortrim_logic_tb.sv, run by benches/logic.tcl) calibrates 1,321 untrimmed offsets from -33 to +33 LSB in 0.05 LSB steps for each of four pairs of LSB (0.44 and 0.59 mV, the ends of the LSB's spread over 100 mismatch samples since the trim range was widened) and integration gain (110 and 155), with a latch offset of 5 mV of either sign. It checks the final code, the residual within half an LSB plus the decision error that the model's equations give, cal_done exactly 167 cycles after enable, S_rst and S_cal never closed together, and the read path with the clock stopped. All 5,284 calibrations passed on the RTL and on the routed netlist (`signoff sim signoff/ortrim.toml logic` and `flow`, 2026-12-26 08:12 and 08:46 UTC, the flow with the same slacks as in the CI run of commit 9396135, which still had the former pair, 0.37 and 0.47 mV). The reset test found no unknown output after reset or after any of its releases.
+The self-checking logic bench (benches/logic.tcl) runs two testbenches around the model. The search's (tests/ortrim_logic_tb.sv) calibrates 1,321 untrimmed offsets from -33 to +33 LSB in 0.05 LSB steps for each of four pairs of LSB (0.44 and 0.59 mV, the ends of the LSB's spread over 100 mismatch samples since the trim range was widened) and integration gain (110 and 155), with a latch offset of 5 mV of either sign. It checks the final code, the residual within half an LSB plus the decision error that the model's equations give, cal_done exactly 167 cycles after enable, S_rst and S_cal never closed together, and the read path with the clock stopped. The tracking's (tests/ortrim_track_tb.sv) runs 51 channels side by side:
+
+| Case | What must hold |
+|---|---|
+| drift of 0.05, 0.1 and 0.2 LSB per frame, each sign, latch offset of 5 mV of either sign | offset at the held code within one LSB, plus four frames of drift, plus the decision error, at every frame; every move one step toward zero after four votes |
+| warm-up from -40 C to 125 C at 1 C per frame, 10 uV/C of either sign, from a search when cold | as for drift |
+| code 63 with the latch forced low, code 0 with it forced high, eight checks each | the code stays and no trial code wraps |
+| zero 0.45 LSB above or below the searched code, latch voting outward whenever the trial code's offset lies within half an LSB of zero, eight checks | the code does not move |
+| a move, three more votes, then a load two LSB off | the code holds for three checks, then returns to the searched code in eight and stays |
+| three outward votes and a hold, four times over | the code does not move |
+| track, cal_en, load, phi_rst and rst_n at seven points of a check | the documented result for each |
+
+In every channel the code changes only while cal_busy is high, every read starts with the held code, and S_rst and S_cal never close together. Both testbenches ran with 0 failures on the RTL (`signoff sim signoff/ortrim.toml logic`, 2026-12-26 12:54 UTC) and on the routed netlist (the flow run above). The reset test found no unknown output after reset, after any of its releases, after a reset in the middle of a check, or after a release with load high.
 
 ## Model
 

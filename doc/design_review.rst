@@ -163,7 +163,7 @@ reviews. "Runs by hand" are listed below the table.
      - The simulation budget did not close: the channel bench took 110 of 183 processor minutes in CI, and a tracking bench that ran the search and then several checks in one deck would be about six channel transients, which d_cosim can't chain.
      - Blocks CI time
      - A budget for every bench (140 processor minutes and 1200 s on 8 cores in all). The channel bench's clock is an XSPICE oscillator that the analog solver does not see, with breakpoints where the solver's own error control does not follow the photodiode or the residue; the DAC's dummy units carry no switches (note: channel bench cost and the solver's time points). CI prints the processor minutes of each bench and fault (benches/bench_times.tcl). The tracking bench is a command bench: a DC search for the code and the planted offsets, then one transient of six loads and checks (note: tracking bench cost).
-     - CI run of commit 9396135 on 8 cores: 1059 s and 106.8 processor minutes, of which the channel bench's 124 runs took 48.4, trim 14.3, drift 9.1, model 6.8, flow 4.6, the faults 9.4 and each other bench 2.2 or less (bench times printed by that run). The same commit pinned to two cores: 3269 s and 105.1 processor minutes (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, 2026-12-26 08:10 to 09:05 UTC), every configuration SIGNOFF PASS. `make sim` 26 s. The oscillator against the analog clock on one circuit, 124 runs each (runs by hand, below): every figure that a row reads moved by 0.02 mV or less, or 0.0073 % for gain, but col_slope_mv_us (0.022 mV/us in 3 runs); no code changed, and the residue moved by 0.002 mV at most; the column levels moved by up to 0.164 mV, which stands in signoff/pending as channel_agreement. The extracted DAC holds 289 devices (377 before), and its own configuration reads dac_step_error 0.242 LSB at worst in the sign-off run (0.202 LSB with the switched dummies; mean 0.097 against 0.089 LSB over the 120 samples of that draw, and 0.091 against 0.100 LSB with seed 7, runs by hand, below). Tracking bench: 1.6 processor minutes a corner run by hand, four corners side by side (below), against its budget of 10 for the four.
+     - CI run of commit 9396135 on 8 cores: 1059 s and 106.8 processor minutes, of which the channel bench's 124 runs took 48.4, trim 14.3, drift 9.1, model 6.8, flow 4.6, the faults 9.4 and each other bench 2.2 or less (bench times printed by that run). The same commit pinned to two cores: 3269 s and 105.1 processor minutes (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, 2026-12-26 08:10 to 09:05 UTC), every configuration SIGNOFF PASS. `make sim` 26 s. The oscillator against the analog clock on one circuit, 124 runs each (runs by hand, below): every figure that a row reads moved by 0.02 mV or less, or 0.0073 % for gain, but col_slope_mv_us (0.022 mV/us in 3 runs); no code changed, and the residue moved by 0.002 mV at most; the column levels moved by up to 0.164 mV, which stands in signoff/pending as channel_agreement. The extracted DAC holds 289 devices (377 before), and its own configuration reads dac_step_error 0.242 LSB at worst in the sign-off run (0.202 LSB with the switched dummies; mean 0.097 against 0.089 LSB over the 120 samples of that draw, and 0.091 against 0.100 LSB with seed 7, runs by hand, below). Tracking bench: 1.5 to 2.2 processor minutes a corner run by hand (below), against its budget of 10 for the four.
    * - DR-29
      - Three rows proposed for the drawn cells could not fail for the slip that they guard: the switch's 2 fC, the trim reference's Iu against its own resistor, and the column load from 0.6 V, above the 0.57 V that col reaches at 1.62 V.
      - Risks the drawn cells' rows
@@ -177,6 +177,22 @@ reviews. "Runs by hand" are listed below the table.
 
 Runs by hand
 ------------
+
+Tracking bench (DR-26, DR-28). `signoff sim signoff/ortrim.toml tracking` at the four corners on commit
+4476531 with the OTA and trim DAC extracted, ss_n40C_1v62 alone and the other three side by side, 2026-12-26
+11:54 to 11:59 UTC. Every corner searched code 32 (33 at ff_125C_1v98); the checks from c + 2, c - 2 and c
+voted down, up and hold; the six decisions at the carries agreed with the operating points, with the planted
+zero 0.053 to 0.063 mV above code 15, 0.047 to 0.054 mV above code 31 and 0.043 to 0.053 mV below code 47;
+the offset read after the checks was 0.072 to 0.128 mV and moved by 1.3 uV at most over the next 10 us. Each
+corner took 1.5 to 2.2 processor minutes. The same bench on a clone of that commit with HOLD_CYCLES at 24
+(2.4 us from the code change to S_rst opening), at ss_125C_1v62, 12:00 UTC: the decisions at codes 15 and 47
+read low and high against +0.053 and -0.043 mV, 2 mismatches, with the votes from two LSB off unchanged.
+
+Tracking logic (DR-27, DR-30). `signoff sim signoff/ortrim.toml logic` on the RTL, 2026-12-26 12:54 UTC, and
+`signoff sim signoff/ortrim.toml flow` on the routed netlist, 12:55 to 13:09 UTC: 0 failures in the search's
+5,284 calibrations and in the 51 tracking channels (datasheet, section Logic, lists the cases), and no
+unknown output in the reset test. The planted slip tracking_hold_count, applied to a copy by hand and run
+through the tracking testbench, gave 1 failure (the broken runs of down votes moved the code).
 
 Trim range with two other seeds (DR-25). `signoff sim signoff/ortrim.toml trim --samples 100 --seed 11`,
 and `--seed 23`, at the four corners on the working tree of the trim range's change, with the string at 48

@@ -8,4 +8,4 @@ Half of it was the DC search. Each of its 20 operating points started with dynam
 
 ## Fix
 
-The DC deck sets gminsteps=0, so each operating point goes straight to source stepping, and uses KLU: 22 s for the whole DC deck against 117 s, with the same code and the planted offsets within 5 uV of the former points, a tenth of the planted zero's distance from the trial code. The transient delays the logic's outputs by 60 ns under a 50 ns step limit: 94 s against 118 s on a copy of the deck run by hand at tt_027C_1v80, with every decision and held code the same and out at each strobe within 0.1 mV (a 100 ns limit under a 110 ns delay lost the decisions and was dropped). The bench then took 1.6 processor minutes a corner (four corners run side by side by hand, 2026-12-26 11:55 to 11:58 UTC).
+The DC deck sets gminsteps=0, so each operating point goes straight to source stepping, and uses KLU: 22 s for the whole DC deck against 117 s, with the same code and the planted offsets within 5 uV of the former points, a tenth of the planted zero's distance from the trial code. The transient delays the logic's outputs by 60 ns under a 50 ns step limit: 94 s against 118 s on a copy of the deck run by hand at tt_027C_1v80, with every decision and held code the same and out at each strobe within 0.1 mV (a 100 ns limit under a 110 ns delay lost the decisions and was dropped). The bench then took 1.5 to 2.2 processor minutes a corner (ss_n40C_1v62 alone and the other three side by side, by hand, 2026-12-26 11:54 to 11:59 UTC).

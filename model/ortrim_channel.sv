@@ -26,6 +26,12 @@ module ortrim_channel #(
     // comparator
     parameter real COMPARATOR_OFFSET = 0.0,
 
+    // decision noise and temperature drift
+    parameter real DECISION_NOISE = 0.0,   // rms offset of one integrate phase, input-referred, V
+    parameter int unsigned SEED = 1,       // first state of the noise generator
+    parameter real DRIFT_COLD = 0.0,       // trimmed offset change from 27 C to -40 C, V
+    parameter real DRIFT_HOT = 0.0,        // trimmed offset change from 27 C to 125 C, V
+
     parameter real TIME_STEP = 1.0         // ns
 ) (
     input  real  col,
@@ -53,14 +59,28 @@ module ortrim_channel #(
   localparam real C_INTEGRATE = LOAD + CF;
   localparam real TAU_RESET = C_RESET / GM;
 
-  // A long record can set the untrimmed offset of one instance between calibrations.
+  // A long record can set the untrimmed offset, the temperature (C), the drift and the noise
+  // generator's state of one instance between calibrations.
   real untrimmed = OFFSET;
+  real temperature = 27.0;
+  real drift_cold = DRIFT_COLD;
+  real drift_hot = DRIFT_HOT;
+  longint unsigned noise_state = 64'(SEED);
+
   real sum = 0.0;
   real charge = 0.0;
   real offset, target, step;
+  real phase_noise = 0.0;
   logic reset_closed = 1'b0;
+  logic integrating = 1'b0;
 
   initial out = 0.0;
+
+  // offset change from 27 C, linear on either side
+  function automatic real drift();
+    if (temperature < 27.0) return drift_cold * (27.0 - temperature) / 67.0;
+    return drift_hot * (temperature - 27.0) / 98.0;
+  endfunction
 
   // input-referred offset at the applied code
   // The offset is out - vref of the OTA in unity gain, so the output reads
@@ -68,7 +88,26 @@ module ortrim_channel #(
   function automatic real trimmed_offset();
     int code;
     code = {trim5, trim4, trim3, trim2, trim1, trim0};
-    return untrimmed + LSB * (real'(code) - 31.5) + (half ? HALF_STEP : 0.0);
+    return untrimmed + LSB * (real'(code) - 31.5) + (half ? HALF_STEP : 0.0) + drift();
+  endfunction
+
+  // next number of the splitmix64 sequence
+  // Integer arithmetic alone, so that every simulator draws the same numbers.
+  function automatic longint unsigned next_random();
+    longint unsigned mixed;
+    noise_state = noise_state + 64'h9E3779B97F4A7C15;
+    mixed = noise_state;
+    mixed = (mixed ^ (mixed >> 30)) * 64'hBF58476D1CE4E5B9;
+    mixed = (mixed ^ (mixed >> 27)) * 64'h94D049BB133111EB;
+    return mixed ^ (mixed >> 31);
+  endfunction
+
+  // standard normal number by the Box-Muller method
+  function automatic real normal();
+    real first, second;
+    first = real'(next_random() >> 11) / 9007199254740992.0;
+    second = real'(next_random() >> 11) / 9007199254740992.0;
+    return $sqrt(-2.0 * $ln(1.0 - first)) * $cos(6.283185307179586 * second);
   endfunction
 
   // limit a change of the output to what the slew current gives in one step
@@ -99,7 +138,9 @@ module ortrim_channel #(
       sum = out;
       charge = CS * (sum - col) + CIN * sum;
     end else if (sw_cal) begin
-      // open-loop integration with sum held at vref
+      // open-loop integration with sum held at vref, one noise draw for each phase
+      if (!integrating) phase_noise = DECISION_NOISE * normal();
+      offset = offset + phase_noise;
       sum = vref;
       step = GM * (offset - (out - vref - offset) / GAIN) / C_INTEGRATE * DT;
       out = out + slew(step, C_INTEGRATE);
@@ -114,6 +155,7 @@ module ortrim_channel #(
     if (out > OUT_MAX) out = OUT_MAX;
     if (out < OUT_MIN) out = OUT_MIN;
     reset_closed = sw_rst;
+    integrating = sw_cal && !sw_rst;
   end
 
   // StrongARM decision at the strobe

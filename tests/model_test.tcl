@@ -44,5 +44,39 @@ set figures [read_figures [run_model $folder $root $known] model_step {reset_lev
 check "charge left on sum moves out by minus Q over Cf" {abs([dict get $figures settled] - 0.6011) < 2e-6}
 fails "a parameter the model lacks" {run_model $folder $root {NOTHING 1}} "the model does not compile*NOTHING*"
 
+# run the model's drift and decision noise on a known channel
+# At code 32 the untrimmed offset of 0 reads +0.25 mV, which the drift moves by +0.3 mV at -40 C
+# and by -0.6 mV at 125 C, half of each at -6.5 C and 76 C.
+puts "test model: drift and decision noise"
+set image [file join $folder channel_tb.vvp]
+set sources [list [file join $root model ortrim_channel.sv] [file join $here ortrim_channel_tb.sv]]
+if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+    error "the channel testbench does not compile: $message"
+}
+set log [exec vvp -n $image]
+set drift {}
+foreach {all temperature value} [regexp -all -inline -line {^drift (\S+) (\S+)$} $log] {
+    dict set drift $temperature $value
+}
+foreach {temperature expected} {-40.0 0.55e-3 -6.5 0.40e-3 27.0 0.25e-3 76.0 -0.05e-3 125.0 -0.35e-3} {
+    check "offset at $temperature C" {[dict exists $drift $temperature] && abs([dict get $drift $temperature] - $expected) < 1e-9}
+}
+
+# The first two splitmix64 numbers from state 0 are 0xe220a8397b1dcdaf and 0x6e789e6aa1b965f4.
+set first [expr {double(0xe220a8397b1dcdaf >> 11) / 2**53}]
+set second [expr {double(0x6e789e6aa1b965f4 >> 11) / 2**53}]
+set normal [expr {sqrt(-2.0 * log(1.0 - $first)) * cos(2 * acos(-1) * $second)}]
+check "first draw printed" {[regexp -line {^first (\S+) (\S+)$} $log -> drawn implied]}
+check "first draw is the Box-Muller number of splitmix64" {abs($drawn - 1e-3 * $normal) < 1e-12}
+check "the phase integrates offset plus the draw" {abs($implied - $drawn) < 1e-9}
+check "noise statistics printed" {[regexp -line {^noise (\S+) (\S+)$} $log -> mean rms]}
+check "mean of 2000 draws near zero" {abs($mean) < 0.1e-3}
+check "rms of 2000 draws near 1 mV" {abs($rms - 1e-3) < 0.05e-3}
+if {[catch {exec iverilog -g2012 -Portrim_channel_tb.DECISION_NOISE=0 -o $image {*}$sources 2>@1} message]} {
+    error "the channel testbench does not compile: $message"
+}
+set log [exec vvp -n $image]
+check "no noise without DECISION_NOISE" {[regexp -line {^first (\S+) (\S+)$} $log -> drawn implied] && $drawn == 0 && abs($implied) < 1e-10}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

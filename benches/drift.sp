@@ -1,4 +1,4 @@
-Ortrim offset drift, trimmed at the corner and read at 125 C
+Ortrim offset drift, trimmed at the corner and read at -40 C and 125 C
 
 * supplies
 vdd vdd 0 {vdd}
@@ -73,16 +73,24 @@ op
 let offset = (v(out) - v(vref)) * 1e3
 set offset_trimmed = $&offset
 
-* read the same code at 125 C
+* read the same code at 125 C and at -40 C
 option temp=125
 op
-let offset_hot_mv = (v(out) - v(vref)) * 1e3
+let offset_hot = (v(out) - v(vref)) * 1e3
+set offset_hot = $&offset_hot
+option temp=-40
+op
+let offset_cold_mv = (v(out) - v(vref)) * 1e3
 
 * measurements
+* The model takes the signed changes, and the stretch row drift the magnitude at 125 C.
 let code = $code
 let offset_trimmed_mv = $offset_trimmed
-let drift_mv = abs(offset_hot_mv - offset_trimmed_mv)
-print code offset_trimmed_mv offset_hot_mv drift_mv
+let offset_hot_mv = $offset_hot
+let drift_cold_mv = offset_cold_mv - offset_trimmed_mv
+let drift_hot_mv = offset_hot_mv - offset_trimmed_mv
+let drift_mv = abs(drift_hot_mv)
+print code offset_trimmed_mv offset_cold_mv offset_hot_mv drift_cold_mv drift_hot_mv drift_mv
 .endc
 
 .end

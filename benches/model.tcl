@@ -249,6 +249,259 @@ echo "model_step settled $&settled"
     close $deck
 }
 
+# copy the latch's input pair and tail device into a subcircuit of their own
+# Every device with a terminal on the tail node is kept, so the copy follows a drawn latch too.
+proc latch_pair {netlist} {
+    set inside 0
+    set devices {}
+    set found 0
+    foreach line [join_lines $netlist] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq "ortrim_strongarm"} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            break
+        }
+        if {[regexp {^[xm]} $first] && [lsearch -exact [lrange $words 1 4] tail] >= 0} {
+            lappend devices $line
+        }
+    }
+    if {!$found} {
+        error "no subcircuit ortrim_strongarm in the netlist"
+    }
+    foreach gate {inp inn clki} {
+        set count 0
+        foreach line $devices {
+            if {[lindex [regexp -all -inline {\S+} $line] 2] eq $gate} {
+                incr count
+            }
+        }
+        if {$count == 0} {
+            error "no device of the latch's pair or tail has its gate on $gate"
+        }
+    }
+    return ".subckt ortrim_strongarm_pair vdd vss inp inn clki fp fn\n[join $devices \n]\n.ends"
+}
+
+# write the OTA of an integrate phase, for .noise
+# The OTA holds the operating point of a reset through a 1 TH inductor from out to sum, which is
+# open at every analysed frequency. S_cal ties sum to vref through 1 F, so the OTA integrates on its
+# load as in the search.
+proc write_ota_noise {path header netlist} {
+    set deck [open $path w]
+    puts $deck "Ortrim OTA noise in an integrate phase, estimated from .noise"
+    puts $deck ".include $header"
+    puts $deck ".include $netlist"
+    puts $deck {
+* solver
+* KLU gives wrong .noise results, so the default sparse solver is named here.
+.options sparse
+
+* supplies
+vsupply vdd 0 {vdd}
+vss vss 0 0
+vrefsrc vrefsrc 0 1.2
+rref vrefsrc vref 100
+vlow low 0 0
+vhigh high 0 {vdd}
+
+* code 32
+xbuf5 high vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2
+xbuf4 low vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xbuf3 low vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xbuf2 low vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xbuf1 low vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xbuf0 low vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xbufh low vss vss vdd vdd half sky130_fd_sc_hd__buf_2
+
+* OTA integrating on its load
+xiref vdd vss iin ortrim_iref
+xcbias vdd vss iin ncrs ncas pcas pcrs ortrim_cbias
+vinput inp vref dc 0 ac 1
+xota vdd vss inp sum out trimp trimn ncrs ncas pcas pcrs ortrim_ota
+xtrimref vdd vss vref ncrs idac ortrim_trimref
+xtrimdac vdd vss idac trim5 trim4 trim3 trim2 trim1 trim0 half trimp trimn ortrim_trimdac
+xcaps vref sum out ortrim_caps
+lreset out sum 1e12
+xscal vdd vss held sum high ortrim_switch
+chold held vref 1
+cload out 0 2p
+
+.control
+set num_threads=1
+
+* input-referred and output spectra, in V per root Hz, in the plot noise1
+* The range starts at 1 Hz, as in the noise bench, so flicker noise that changes little from one
+* frame to the next is counted as if each phase drew it afresh.
+noise v(out) vinput dec 100 1 10meg
+wrdata ota_noise.txt noise1.inoise_spectrum noise1.onoise_spectrum
+.endc
+.end}
+    close $deck
+}
+
+# write the latch's input pair at the start of its evaluation, for .noise, and the whole latch
+# The pair's drains sit at vdd and its tail device is on. Its drain currents are read as volts.
+proc write_latch_noise {path header netlist pair} {
+    set deck [open $path w]
+    puts $deck "Ortrim latch input noise, estimated from .noise of its input pair"
+    puts $deck ".include $header"
+    puts $deck ".include $netlist"
+    puts $deck $pair
+    puts $deck {
+* solver
+* KLU gives wrong .noise results, so the default sparse solver is named here.
+.options sparse
+
+* supplies
+vsupply vdd 0 {vdd}
+vss vss 0 0
+vref vref 0 1.2
+
+* input pair
+vpair pairp vref dc 0 ac 1
+vfp vdd fp 0
+vfn vdd fn 0
+xpair vdd vss pairp vref vdd fp fn ortrim_strongarm_pair
+hfp currentp 0 vfp 1
+hfn currentn 0 vfn 1
+
+* whole latch for its integration time
+vlatch latchp vref 1m
+vclock clock 0 pulse(0 {vdd} 1n 20p 20p 10n 20n)
+xlatch vdd vss latchp vref clock latchq ortrim_strongarm
+rlatch latchq 0 1meg
+
+.control
+set num_threads=1
+
+* input-referred and output spectra, in V per root Hz
+noise v(currentp,currentn) vpair dec 50 1 100g
+wrdata latch_noise.txt noise1.inoise_spectrum noise1.onoise_spectrum
+
+* The pair integrates until the outputs have fallen by about the lvt PMOS threshold, 0.4 V, when
+* the cross-coupled pair takes over. The save comes after .noise, which keeps no spectra otherwise.
+save v(clock) v(xlatch.outp) v(xlatch.outn) v(vdd)
+tran 1p 3n
+let common = (v(xlatch.outp) + v(xlatch.outn)) / 2
+let edge_level = v(vdd)[0] / 2
+let regenerate_level = v(vdd)[0] - 0.4
+meas tran edge when v(clock) = $&edge_level rise=1
+meas tran regenerate when common = $&regenerate_level fall=1
+let window = regenerate - edge
+echo "decision_noise LATCH_WINDOW $&window"
+.endc
+.end}
+    close $deck
+}
+
+# read a wrdata file of input-referred and output spectra: frequency, input, output
+proc read_spectrum {text} {
+    set spectrum {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[llength $words] != 4} {
+            error "spectrum line not understood: $line"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *n* $word]} {
+                error "spectrum line not understood: $line"
+            }
+        }
+        lassign $words frequency input - output
+        lappend spectrum [list $frequency $input $output]
+    }
+    if {[llength $spectrum] < 2} {
+        error "spectrum has [llength $spectrum] points"
+    }
+    return $spectrum
+}
+
+# rms of the input noise averaged over a window of T seconds
+# The average's power weight is |sin(pi f T) / (pi f T)|^2, taken by the trapezoid rule.
+proc window_noise {spectrum window} {
+    set pi [expr {acos(-1)}]
+    set total 0.0
+    set previous {}
+    foreach point $spectrum {
+        lassign $point frequency input
+        set phase [expr {$pi * $frequency * $window}]
+        set weight [expr {$phase == 0 ? 1.0 : (sin($phase) / $phase) ** 2}]
+        set power [expr {$input ** 2 * $weight}]
+        if {$previous ne ""} {
+            lassign $previous last_frequency last_power
+            if {$frequency <= $last_frequency} {
+                error "spectrum frequencies do not rise at $frequency Hz"
+            }
+            set total [expr {$total + ($frequency - $last_frequency) * ($power + $last_power) / 2.0}]
+        }
+        set previous [list $frequency $power]
+    }
+    return [expr {sqrt($total)}]
+}
+
+# decision noise referred to the OTA input, from the OTA's windowed noise and the latch's own
+# The latch sees the input offset multiplied by the integration gain GM T / (LOAD + CF).
+proc decision_noise {ota latch parameters window} {
+    set gain [expr {[dict get $parameters GM] * $window / ([dict get $parameters LOAD] + [dict get $parameters CF])}]
+    return [expr {sqrt($ota ** 2 + ($latch / $gain) ** 2)}]
+}
+
+# estimate the decision noise of an integrate phase from .noise of the OTA and the latch
+# ngspice has no periodic noise analysis, so both figures are estimates from .noise at fixed
+# operating points. The latch's is the simpler one: its input pair at the start of evaluation,
+# averaged over the time that the pair integrates.
+proc measure_decision_noise {folder header netlist parameters} {
+    # The search's integrate phase is 18 cycles at 10 MHz, and S_cal closes half a cycle into it.
+    set integrate_time 1.75e-6
+
+    # run both decks
+    set handle [open $netlist]
+    set pair [latch_pair [read $handle]]
+    close $handle
+    file delete [file join $folder ota_noise.txt] [file join $folder latch_noise.txt]
+    set deck [file join $folder ota_noise.sp]
+    write_ota_noise $deck $header $netlist
+    run_ngspice $deck ota_noise
+    set deck [file join $folder latch_noise.sp]
+    write_latch_noise $deck $header $netlist $pair
+    set window [dict get [read_figures [run_ngspice $deck latch_noise] decision_noise LATCH_WINDOW] LATCH_WINDOW]
+    if {$window < 5e-12 || $window > 2e-9} {
+        error "the latch's integration time of $window s is not plausible"
+    }
+    foreach name {ota latch} {
+        set path [file join $folder ${name}_noise.txt]
+        if {![file readable $path]} {
+            error "the $name noise deck wrote no spectrum, see [file rootname $path].log"
+        }
+        set handle [open $path]
+        set spectrum($name) [read_spectrum [read $handle]]
+        close $handle
+    }
+
+    # A gain below 60 dB at 1 Hz means that the OTA's operating point is not a reset's.
+    lassign [lindex $spectrum(ota) 0] - input output
+    if {$output < 1000 * $input} {
+        error "the OTA in the noise deck has a gain of [expr {$output / $input}] at 1 Hz"
+    }
+
+    # windowed noise of each, referred to the OTA input
+    set ota [window_noise $spectrum(ota) $integrate_time]
+    set latch [window_noise $spectrum(latch) $window]
+    return [dict create decision [decision_noise $ota $latch $parameters $integrate_time] \
+        ota $ota latch $latch window $window]
+}
+
 # give a testbench's top-level parameters their values, as iverilog options
 proc parameter_overrides {top parameters} {
     set overrides {}
@@ -302,6 +555,11 @@ proc main {} {
 
     set model [read_figures [run_model $folder $root $parameters] model_step {reset_level settled}]
 
+    set noise [measure_decision_noise $folder $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $parameters]
+    set handle [open [file join $folder decision_noise.log] w]
+    puts $handle "model_parameter DECISION_NOISE [dict get $noise decision]"
+    close $handle
+
     puts "error_mv = [settled_error $transistor $model]"
     puts "reset_error_mv = [expr {1e3 * abs([dict get $transistor reset_level] - [dict get $model reset_level])}]"
     puts "gain_db = [expr {20 * log10([dict get $parameters GAIN])}]"
@@ -316,6 +574,10 @@ proc main {} {
     puts "injection_fc = [expr {1e15 * [dict get $parameters INJECTION]}]"
     puts "slew_rise_ua = [expr {1e6 * [dict get $parameters SLEW_RISE]}]"
     puts "slew_fall_ua = [expr {1e6 * [dict get $parameters SLEW_FALL]}]"
+    puts "decision_noise_uv = [expr {1e6 * [dict get $noise decision]}]"
+    puts "ota_window_noise_uv = [expr {1e6 * [dict get $noise ota]}]"
+    puts "latch_noise_uv = [expr {1e6 * [dict get $noise latch]}]"
+    puts "latch_window_ps = [expr {1e12 * [dict get $noise window]}]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

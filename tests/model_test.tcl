@@ -78,5 +78,50 @@ if {[catch {exec iverilog -g2012 -Portrim_channel_tb.DECISION_NOISE=0 -o $image 
 set log [exec vvp -n $image]
 check "no noise without DECISION_NOISE" {[regexp -line {^first (\S+) (\S+)$} $log -> drawn implied] && $drawn == 0 && abs($implied) < 1e-10}
 
+# copy the latch's input pair from a netlist
+puts "test model: copying the latch's input pair"
+set handle [open [file join $here cases model_latch.spice]]
+set netlist [read $handle]
+close $handle
+set pair [latch_pair $netlist]
+set names [lmap line [lrange [split $pair \n] 1 end-1] {lindex $line 0}]
+check "tail and both inputs kept" {$names eq {XMtail XM1 XM2}}
+check "continuation lines joined" {[string match "*w=8  nf=4*" $pair] || [string match "*w=8 nf=4*" $pair]}
+check "ports of the copy" {[lindex [split $pair \n] 0] eq ".subckt ortrim_strongarm_pair vdd vss inp inn clki fp fn"}
+fails "no latch in the netlist" {latch_pair [string map {ortrim_strongarm ortrim_latch} $netlist]} "no subcircuit ortrim_strongarm*"
+fails "no tail device" {latch_pair [string map {"XMtail tail clki" "XMtail tail2 clki"} $netlist]} "*gate on clki*"
+
+# read a spectrum that ngspice's wrdata wrote
+puts "test model: reading noise spectra"
+set handle [open [file join $here cases model_noise.txt]]
+set text [read $handle]
+close $handle
+set spectrum [read_spectrum $text]
+check "three points" {[llength $spectrum] == 3}
+check "input noise of the first point" {[lindex $spectrum 0 1] == 6.1363522215e-06}
+check "output noise of the last point" {[lindex $spectrum 2 2] == 1.4310000000e-01}
+fails "garbled spectrum" {read_spectrum [string map {6.0772225493e-06 6.07x2e-06} $text]} "spectrum line not understood*"
+fails "short spectrum line" {read_spectrum "$text 1.1 2e-6\n"} "spectrum line not understood*"
+fails "one point" {read_spectrum [lindex [split $text \n] 0]} "spectrum has 1 points"
+
+# average a flat density over a window
+# A flat 10 nV per root Hz averaged over 1 us has a variance of 1e-16 / (2 us), 7.07 uV rms;
+# the grid stops at 100 MHz, which leaves out 0.1 % of the variance.
+puts "test model: windowed noise"
+set flat {}
+for {set index 0} {$index <= 10000} {incr index} {
+    lappend flat [list [expr {$index * 1e4}] 10e-9 0]
+}
+set rms [window_noise $flat 1e-6]
+check "flat density over 1 us" {abs($rms - 7.0711e-6 * sqrt(0.999)) < 0.01e-6}
+check "a window twice as long" {abs([window_noise $flat 2e-6] / $rms - sqrt(0.5)) < 0.01}
+fails "falling frequencies" {window_noise [lreverse $flat] 1e-6} "*do not rise*"
+
+# refer the latch's noise to the input through the integration gain
+# GM T / (LOAD + CF) = 1.3e-4 * 1.75e-6 / 1.75e-12 = 130, so 1.3 mV at the latch is 10 uV.
+set known {GM 1.3e-4 LOAD 1.5e-12 CF 0.25e-12}
+check "latch divided by the integration gain" {abs([decision_noise 30e-6 1.3e-3 $known 1.75e-6] - sqrt(1e-9)) < 1e-12}
+check "OTA alone" {abs([decision_noise 30e-6 0 $known 1.75e-6] - 30e-6) < 1e-15}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,5 +1,5 @@
 // Ortrim model parameters of a testbench
-// The model bench and the sweep override them with iverilog -P, one corner at a time.
+// The model bench and the sweep override them, one corner at a time.
 parameter real GAIN = 8000.0;
 parameter real GM = 180e-6;
 parameter real SLEW_RISE = 20e-6;
@@ -13,3 +13,4 @@ parameter real OFFSET = 0.0;
 parameter real LSB = 0.42e-3;
 parameter real HALF_STEP = -0.21e-3;
 parameter real INJECTION = 0.0;
+parameter real DECISION_NOISE = 0.0;

@@ -13,8 +13,10 @@ module ortrim_sweep_tb;
 
   real col = COL, vref = VREF, out;
   logic clk = 1'b0, rst_n = 1'b0, cal_en = 1'b0, phi_rst = 1'b1;
+  logic track = 1'b0, load = 1'b0;
+  logic [5:0] code_in = '0;
   logic [5:0] trim;
-  logic half, sw_rst, sw_cal, cmp_clk, cmp_q, cal_busy, cal_done;
+  logic half, sw_rst, sw_cal, cmp_clk, cmp_q, cal_busy, cal_done, trim_end;
 
   always #50 clk = !clk;
 

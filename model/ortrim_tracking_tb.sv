@@ -139,8 +139,8 @@ module ortrim_tracking_tb;
   end
 
   string columns_path, record;
-  int columns_file, frames, first_seed, cycles, check_cycles;
-  real start, rise;
+  int columns_file, first, frames, first_seed, cycles, check_cycles;
+  real start, rise, skipped;
 
   // wait for every column to leave cal_busy, counting the cycles
   task automatic wait_idle(output int count);
@@ -154,19 +154,23 @@ module ortrim_tracking_tb;
 
   initial begin
     if (!$value$plusargs("columns=%s", columns_path)) $fatal(1, "no +columns=FILE given");
+    if (!$value$plusargs("first=%d", first)) $fatal(1, "no +first=N given");
     if (!$value$plusargs("record=%s", record)) $fatal(1, "no +record=NAME given");
     if (!$value$plusargs("frames=%d", frames)) $fatal(1, "no +frames=N given");
     if (!$value$plusargs("start=%f", start)) $fatal(1, "no +start=C given");
     if (!$value$plusargs("rise=%f", rise)) $fatal(1, "no +rise=C given");
     if (!$value$plusargs("seed=%d", first_seed)) $fatal(1, "no +seed=N given");
 
-    // read each column's untrimmed offset and drift, in V
+    // read each column's untrimmed offset and drift, in V, from the line of the first column on
     columns_file = $fopen(columns_path, "r");
     if (columns_file == 0) $fatal(1, "cannot open %s", columns_path);
+    for (int line = 0; line < first; line++)
+      if ($fscanf(columns_file, "%f %f %f", skipped, skipped, skipped) != 3)
+        $fatal(1, "%s holds fewer than %0d columns", columns_path, first + COLUMNS);
     for (int column = 0; column < COLUMNS; column++) begin
       if ($fscanf(columns_file, "%f %f %f", untrimmed[column], drift_cold[column], drift_hot[column]) != 3)
-        $fatal(1, "%s holds fewer than %0d columns", columns_path, COLUMNS);
-      seed[column] = {32'(first_seed), 32'(column)};
+        $fatal(1, "%s holds fewer than %0d columns", columns_path, first + COLUMNS);
+      seed[column] = {32'(first_seed), 32'(first + column)};
     end
     $fclose(columns_file);
 
@@ -200,7 +204,7 @@ module ortrim_tracking_tb;
 
     // one line for each column
     for (int column = 0; column < COLUMNS; column++)
-      $display("%s %0d %.6f %.6f %.6f %0d %0d %0d %0d %.6f %0d", record, column,
+      $display("%s %0d %.6f %.6f %.6f %0d %0d %0d %0d %.6f %0d", record, first + column,
                untrimmed[column] * 1e3, drift_cold[column] * 1e3, drift_hot[column] * 1e3,
                start_code[column], code[column], moves[column], first_move[column],
                worst[column] * 1e3, worst_frame[column]);

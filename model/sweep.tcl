@@ -9,7 +9,8 @@ set draws 2000
 set seed 1
 set limit_mv 1.0
 
-# long records on Verilator
+# long records on Verilator, in batches of columns
+set batch 250
 set aim_mv 0.6
 set warmup_start -40.0
 set warmup_end 125.0
@@ -241,23 +242,24 @@ proc build_tracking {folder parameters {optimize -O2}} {
         {*}$sources -o tracking]
 }
 
-# run commands side by side and return their output; any that fails stops the sweep
-# Each progress line of the testbenches (a name and a colon first) is passed on.
-proc run_parallel {jobs} {
+# run a lane of commands for each name, the lanes side by side and each lane's commands in turn
+# Each progress line of the testbenches (a name and a colon first) is passed on. A command that
+# fails ends its lane, and the sweep stops once every lane has ended.
+proc run_lanes {lanes} {
     set ::pending 0
-    foreach {name command} $jobs {
-        set pipe [open |[list {*}$command 2>@1] r]
-        fconfigure $pipe -blocking 0 -buffering line
+    foreach {name commands} $lanes {
+        set ::queue($name) $commands
         set ::output($name) ""
-        fileevent $pipe readable [list collect_output $pipe $name]
+        set ::status($name) ""
         incr ::pending
+        start_next $name
     }
     while {$::pending > 0} {
         vwait ::pending
     }
     set results {}
     set failed {}
-    foreach {name command} $jobs {
+    foreach {name commands} $lanes {
         if {$::status($name) ne ""} {
             lappend failed "$name: $::status($name)\n[string range $::output($name) end-1500 end]"
         }
@@ -269,6 +271,22 @@ proc run_parallel {jobs} {
     return $results
 }
 
+proc start_next {name} {
+    if {$::status($name) ne "" || [llength $::queue($name)] == 0} {
+        incr ::pending -1
+        return
+    }
+    set command [lindex $::queue($name) 0]
+    set ::queue($name) [lrange $::queue($name) 1 end]
+    if {[catch {open |[list {*}$command 2>@1] r} pipe]} {
+        set ::status($name) $pipe
+        incr ::pending -1
+        return
+    }
+    fconfigure $pipe -blocking 0 -buffering line
+    fileevent $pipe readable [list collect_output $pipe $name]
+}
+
 proc collect_output {pipe name} {
     while {[gets $pipe line] >= 0} {
         append ::output($name) $line \n
@@ -278,11 +296,10 @@ proc collect_output {pipe name} {
     }
     if {[eof $pipe]} {
         fconfigure $pipe -blocking 1
-        set ::status($name) ""
         if {[catch {close $pipe} message]} {
             set ::status($name) $message
         }
-        incr ::pending -1
+        start_next $name
     }
 }
 
@@ -367,7 +384,7 @@ proc write_rows {folder name rows} {
 # record every corner
 proc main {arguments} {
     global root corners parameter_names draws seed limit_mv aim_mv warmup_start warmup_end
-    global stable_frames drift_corner drift_seed
+    global stable_frames drift_corner drift_seed batch
     set started [clock seconds]
     set label build/signoff/ortrim
     if {[llength $arguments] > 0} {
@@ -457,6 +474,9 @@ proc main {arguments} {
     }
 
     # build the tracking testbench for each corner, each column with its own offset and drift
+    if {$draws % $batch != 0} {
+        error "$draws columns do not make whole batches of $batch"
+    }
     set builds {}
     foreach corner $corners {
         set folder [file join $root build sweep $corner tracking]
@@ -469,11 +489,11 @@ proc main {arguments} {
         close $handle
         set parameters $corner_parameters($corner)
         dict set parameters DECISION_NOISE $decision_noise($corner)
-        dict set parameters COLUMNS $draws
+        dict set parameters COLUMNS $batch
         puts "sweep $corner: building the tracking testbench in Verilator"
-        lappend builds $corner [build_tracking $folder $parameters]
+        lappend builds $corner [list [build_tracking $folder $parameters]]
     }
-    run_parallel $builds
+    run_lanes $builds
 
     # warm up from a calibration at the cold end, one check and one read for each degree
     set frames [expr {int($warmup_end - $warmup_start) + 1}]
@@ -483,15 +503,21 @@ proc main {arguments} {
         set folder [file join $root build sweep $corner tracking]
         set program [file join $folder obj tracking]
         set columns_file [file join $folder columns.txt]
-        lappend warmups $corner [list $program +columns=$columns_file +record=warmup +frames=$frames \
-            +start=$warmup_start +rise=1 +seed=1]
-        lappend stables $corner [list $program +columns=$columns_file +record=stable \
-            +frames=$stable_frames +start=[corner_temperature $corner] +rise=0 +seed=2]
+        set warmup {}
+        set stable {}
+        for {set first 0} {$first < $draws} {incr first $batch} {
+            lappend warmup [list $program +columns=$columns_file +first=$first +record=warmup \
+                +frames=$frames +start=$warmup_start +rise=1 +seed=1]
+            lappend stable [list $program +columns=$columns_file +first=$first +record=stable \
+                +frames=$stable_frames +start=[corner_temperature $corner] +rise=0 +seed=2]
+        }
+        lappend warmups $corner $warmup
+        lappend stables $corner $stable
     }
     puts "sweep: warm-up from $warmup_start C to $warmup_end C, $frames frames of $draws columns at each corner"
-    set warmup_logs [run_parallel $warmups]
+    set warmup_logs [run_lanes $warmups]
     puts "sweep: $stable_frames frames of $draws columns at each corner's temperature"
-    set stable_logs [run_parallel $stables]
+    set stable_logs [run_lanes $stables]
 
     set warmup_rows [list "corner,column,untrimmed_mv,drift_cold_mv,drift_hot_mv,start_code,end_code,moves,worst_offset_mv,worst_temperature_c,result"]
     set stable_rows [list "corner,column,untrimmed_mv,code,changes,first_change_frame,worst_offset_mv,result"]
@@ -552,7 +578,7 @@ proc main {arguments} {
     puts $handle ""
     puts $handle "## Tracking"
     puts $handle ""
-    puts $handle "warmup.csv and stable.csv are run in Verilator, $draws columns side by side in one testbench (model/ortrim_tracking_tb.sv) at each corner, with the same untrimmed offsets as the calibrations. Each column is calibrated by a search, and each frame then holds one check (a rising edge of track, which took [lindex $warmup_summary 0 2] cycles) and one read of out - vref with S_rst closed. Every integrate phase adds one normal draw of the corner's DECISION_NOISE, an estimate from .noise, to the offset. The offset's drift from 27 C is drawn for each column from a normal distribution with the mean, sigma and correlation of the [dict get $drift count] samples of the drift bench at $drift_corner in the same run (logs dated up to $drift_date UTC), with seed $drift_seed. The same drifts are used at every corner, on top of the corner's own parameters."
+    puts $handle "warmup.csv and stable.csv are run in Verilator, $draws columns at each corner in batches of $batch side by side in one testbench (model/ortrim_tracking_tb.sv), with the same untrimmed offsets as the calibrations. Each column is calibrated by a search, and each frame then holds one check (a rising edge of track, which took [lindex $warmup_summary 0 2] cycles) and one read of out - vref with S_rst closed. Every integrate phase adds one normal draw of the corner's DECISION_NOISE, an estimate from .noise, to the offset. The offset's drift from 27 C is drawn for each column from a normal distribution with the mean, sigma and correlation of the [dict get $drift count] samples of the drift bench at $drift_corner in the same run (logs dated up to $drift_date UTC), with seed $drift_seed. The same drifts are used at every corner, on top of the corner's own parameters."
     puts $handle ""
     puts $handle "| Drift from 27 C | Mean (mV) | Sigma (mV) |"
     puts $handle "|---|---|---|"

@@ -152,7 +152,7 @@ set sources [list [file join $root rtl ortrim_cal.sv] [file join $root model ort
 set image [file join $folder tracking.vvp]
 exec iverilog -g2012 -I [file join $root model] -s ortrim_tracking_tb \
     {*}[parameter_overrides ortrim_tracking_tb $known] -o $image {*}$sources
-set arguments [list +columns=$columns_path +record=warmup +frames=30 +start=27 +rise=1 +seed=1]
+set arguments [list +columns=$columns_path +first=0 +record=warmup +frames=30 +start=27 +rise=1 +seed=1]
 lassign [read_tracking [exec vvp -n $image {*}$arguments] warmup 3] columns cycles
 lassign [lindex $columns 0] - - - - start end moves - worst
 check "positive offset ends on 29" {$start == 29 && $end == 29 && $moves == 0 && abs($worst - 0.15) < 1e-6}
@@ -163,6 +163,13 @@ check "warming column follows down to 27" {$start == 31 && $end == 27 && $moves 
 check "warming column's worst offset" {abs($worst - 0.75) < 1e-6}
 fails "too few columns in the file" {exec vvp -n $image {*}[string map [list $columns_path [file join $cases .. sweep_values.csv]] $arguments]} "*fewer than 3 columns*"
 
+# run lanes of commands side by side
+puts "test sweep: lanes of commands"
+set results [run_lanes [list first {{echo one} {echo two}} second {{echo three}}]]
+check "each lane's output in order" {[dict get $results first] eq "one\ntwo\n" && [dict get $results second] eq "three\n"}
+fails "a failing command" {run_lanes [list good {{echo fine}} bad {{sh -c {echo broken; exit 3}} {echo never}}]} "bad: *broken*"
+check "a lane ends at its failure" {![string match *never* $::output(bad)]}
+
 # the same testbench in Verilator draws the same noise and makes the same decisions as in Icarus
 puts "test sweep: Verilator against Icarus"
 set noisy {COLUMNS 3 LSB 0.5e-3 HALF_STEP -0.25e-3 DECISION_NOISE 0.3e-3 OFFSET -0.2e-3}
@@ -171,13 +178,21 @@ puts $handle "0.37e-3 0.2e-3 -0.4e-3\n-1.1e-3 0.1e-3 -0.9e-3\n0.1e-3 0 9.8e-3"
 close $handle
 exec iverilog -g2012 -I [file join $root model] -s ortrim_tracking_tb \
     {*}[parameter_overrides ortrim_tracking_tb $noisy] -o $image {*}$sources
-set arguments [list +columns=$columns_path +record=warmup +frames=40 +start=-40 +rise=5 +seed=4]
+set arguments [list +columns=$columns_path +first=0 +record=warmup +frames=40 +start=-40 +rise=5 +seed=4]
 set icarus [read_tracking [exec vvp -n $image {*}$arguments] warmup 3]
 if {[catch {exec {*}[build_tracking $folder $noisy -O0] 2>@1} message]} {
     error "the tracking testbench does not build in Verilator: [string range $message end-2000 end]"
 }
 set verilator [read_tracking [exec [file join $folder obj tracking] {*}$arguments] warmup 3]
 check "same records in both" {$icarus eq $verilator}
+
+# A batch of one column from the third line on gives the third column's record again.
+dict set noisy COLUMNS 1
+exec iverilog -g2012 -I [file join $root model] -s ortrim_tracking_tb \
+    {*}[parameter_overrides ortrim_tracking_tb $noisy] -o $image {*}$sources
+set single [read_tracking [exec vvp -n $image {*}[string map {+first=0 +first=2} $arguments]] warmup 1]
+check "a later batch keeps its columns' draws" {[lindex $single 0 0] eq [lindex $icarus 0 2]}
+dict set noisy COLUMNS 3
 dict set noisy DECISION_NOISE 0
 exec iverilog -g2012 -I [file join $root model] -s ortrim_tracking_tb \
     {*}[parameter_overrides ortrim_tracking_tb $noisy] -o $image {*}$sources

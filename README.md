@@ -89,7 +89,7 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 | `make sim` | all of that, then the nominal channel testbench at typical, without the mismatch samples (26 s once the build is done, on 2026-12-26 07:50 UTC) |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | the short benches once at the five crossings of the specification's ranges (outside CI) |
-| `make sweep` | calibrations of 2,000 drawn offsets and the output transfer at each corner on the model, from the last sign-off run, into doc/sweep (outside CI) |
+| `make sweep` | on the model, from the last sign-off run, at each corner: calibrations of 2,000 drawn offsets and the output transfer in Icarus, then 2,000 tracking columns warmed from -40 C to 125 C and held for 10,000 frames in Verilator; into doc/sweep (outside CI, four processes at a time) |
 | `make plots` | the datasheet's curves in doc/ from their benches and the last sign-off run (outside CI) |
 | `make pictures` | the layout PNGs in doc/ (outside CI) |
 
@@ -119,8 +119,8 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 | trim | OTA, DAC, trim reference and bias at codes 0, 31, 32 and 63 | offset_to_range (signed), lsb_mv, range_mv |
 | integrate | OTA, capacitors, switches and DAC through one reset and integrate phase of the search, with and without 0.2 mV at the input | step_mv, integration_gain |
 | noise | pixel follower, column and ortrim_afe amplifying, .noise from 1 Hz to 10 MHz (an estimate), with each device group's share | out_uv (pixel reset device left out), follower_uv, ota_uv and the other groups |
-| drift | DC search for the code at the corner, the same code read at 125 C | drift_mv |
-| model | command (benches/model.tcl): one transient of the OTA, trim DAC, capacitors and switch, each alone with the bias, gives the model's parameters; the model and the transistor channel then take the same 0.15 V column step | error_mv, cap_ratio, gain_db, gm_us, tau_ns, lsb_mv, offset_mv and the other parameters |
+| drift | DC search for the code at the corner, the same code read at 125 C and at -40 C | drift_mv (magnitude at 125 C), drift_hot_mv and drift_cold_mv (signed) |
+| model | command (benches/model.tcl): one transient of the OTA, trim DAC, capacitors and switch, each alone with the bias, gives the model's parameters; the model and the transistor channel then take the same 0.15 V column step; .noise of the OTA integrating on its load and of the latch's input pair gives the decision noise (an estimate) | error_mv, cap_ratio, gain_db, gm_us, tau_ns, lsb_mv, offset_mv and the other parameters, decision_noise_uv |
 | logic | command (benches/logic.tcl): the self-checking Icarus bench of ortrim_cal around the model, and the reset test | failures, unknown_outputs |
 | flow | command (flow/run.tcl): ortrim_cal through OpenROAD-flow-scripts at the slow and fast corners, then the logic bench on the routed netlist | setup_slack_ns, hold_slack_ns, violations, gate_failures |
 | gain (signoff/ortrim_ota.toml, benches/ota_gain.sp) | the drawn OTA alone, biased by bench devices | gain_min_db |

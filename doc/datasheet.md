@@ -129,12 +129,14 @@ The self-checking logic bench (tests/ortrim_logic_tb.sv, run by benches/logic.tc
 
 model/ortrim_channel.sv is a real-number SystemVerilog model of the channel for chip-level simulation, with real-valued col, vref and out and the front end's digital pins. It runs in Icarus Verilog with `-g2012`. Its equations are:
 
-- offset = OFFSET + LSB (code - 31.5) + HALF_STEP when half is high,
+- offset = OFFSET + LSB (code - 31.5) + HALF_STEP when half is high, plus DRIFT_COLD (27 - T) / 67 below 27 C or DRIFT_HOT (T - 27) / 98 above it, where T is the instance's temperature in C (27 unless a testbench sets it),
 - reset (S_rst closed): out settles to vref + offset with the time constant (LOAD + CS + CIN) / GM,
 - amplify (both switches open): the charge on sum is held, and out settles to the closed-loop level, whose gain is CS / (CF + (CS + CF + CIN) / GAIN), with the time constant TAU,
-- integrate (S_cal closed): out moves at GM (offset - (out - vref - offset) / GAIN) / (LOAD + CF),
+- integrate (S_cal closed): out moves at GM (offset' - (out - vref - offset') / GAIN) / (LOAD + CF), where offset' is the offset plus one normal draw of rms DECISION_NOISE, made as the phase begins,
 - every move is limited by the slew currents, and out by its output range,
 - the latch gives the sign of out - vref at the rising edge of cmp_clk.
+
+The draws come from a splitmix64 generator and the Box-Muller method written in the model, so Icarus and Verilator give the same numbers from the same SEED. With DECISION_NOISE, DRIFT_COLD and DRIFT_HOT at 0 the model behaves as it did without them. A testbench can set the variables untrimmed, temperature, drift_cold, drift_hot and noise_state of each instance, which start at OFFSET, 27, DRIFT_COLD, DRIFT_HOT and SEED.
 
 The model bench (benches/model.tcl) takes every parameter from one transient of the OTA, the trim DAC, the capacitors and the switch, each alone with the kit's bias, at the corner being signed off. It then gives the model and the transistor channel the same 0.15 V column step and compares their settled outputs. The parameters at the four corners, from the model bench of the same CI run:
 
@@ -152,11 +154,35 @@ The model bench (benches/model.tcl) takes every parameter from one transient of 
 | SLEW_RISE, SLEW_FALL | 19.4, 19.0 | 14.5, 13.1 | 21.5, 21.0 | 27.3, 27.2 | uA |
 | Model against transistors | 0.30 | 0.28 | 0.06 | 0.36 | mV |
 
-The model leaves out noise, the DAC's gate-line recovery after a code change, and the pixel. Use the transistor benches for those.
+The model bench also estimates DECISION_NOISE, the rms input-referred noise that one integrate phase adds to a decision. ngspice has no periodic noise analysis, so this is an estimate from .noise. The OTA's input-referred spectrum, with its own bias and the trim DAC at code 32 at a reset's operating point and S_cal closed, is averaged over the 1.75 us for which S_cal is closed (power weight |sin(pi f T) / (pi f T)|^2 from 1 Hz to 10 MHz). The latch's own noise, from .noise of its input pair at the start of evaluation averaged over the time for which the pair integrates, is divided by the integration gain GM T / (LOAD + CF). The figures below come from `signoff sim signoff/ortrim.toml model` at each corner in turn (2026-12-26, 11:47 to 12:03 UTC, OTA and DAC extracted), whose other parameters and model_agreement equal the table's.
+
+| Figure | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | Unit |
+|---|---|---|---|---|---|
+| DECISION_NOISE (estimate) | 42.8 | 39.2 | 48.3 | 47.8 | uV rms |
+| OTA alone | 42.7 | 39.1 | 48.2 | 47.7 | uV rms |
+| Latch, before the integration gain | 378 | 298 | 427 | 483 | uV rms |
+| Latch integration time | 229 | 269 | 357 | 212 | ps |
+
+The OTA's share counts flicker noise down to 1 Hz as if each phase drew it afresh, which errs high.
+
+The drift bench also reads the signed change of the trimmed offset from the corner to -40 C and to 125 C, which the long records below draw from. In `signoff sim signoff/ortrim.toml drift --corner tt_027C_1v80` (30 samples, 2026-12-26 11:59 to 12:08 UTC, OTA and DAC extracted), drift_cold_mv read -0.117 to 0.343 mV (mean 0.095, sigma 0.118) and drift_hot_mv -0.765 to 0.133 mV (mean -0.238, sigma 0.199), with a correlation of -0.83 between the two. drift_mv read 0.023 to 0.765 mV, as in the CI run above.
+
+The model leaves out noise other than the decision noise, the DAC's gate-line recovery after a code change, and the pixel. Use the transistor benches for those.
 
 ## Long records on the model
 
-`make sweep` (model/sweep.tcl) calibrates 2,000 untrimmed offsets at each corner, drawn with a fixed seed from the mean and sigma of that corner's trim_range figures, with the model's parameters from the same sign-off run, and then ramps col by 0.2 V so that out covers the 0.8 V range. doc/sweep holds every record, failures included, and a summary. In the records made from the CI run of commit 9396135 (doc/sweep, 2026-12-26 08:27 UTC), every one of the 8,000 calibrations ended within 0.263 mV of zero offset, and the transfer was a straight line within 0.001 mV, with a gain of 3.9979 to 4.0015 and the full 0.800 V swing at every corner. The model's DAC settles at once, so these records do not show the gate-line recovery described above.
+`make sweep` (model/sweep.tcl) runs four records at each corner, with the model's parameters from the model bench of a sign-off run. Two run in Icarus: 2,000 calibrations of untrimmed offsets, drawn with a fixed seed from the mean and sigma of that corner's trim_range figures, and a ramp of col by 0.2 V after a reset, so that out covers the 0.8 V range. Two run in Verilator, on 2,000 columns with the same offsets, each with its own drift drawn from the drift bench's samples and the corner's decision noise: a warm-up from -40 C to 125 C at 1 C for each frame after a search at -40 C, and 10,000 frames at the corner's own temperature after a search there, each frame holding one tracking check and one read with S_rst closed. doc/sweep holds every record, failures included, and a summary with the run time.
+
+The records in doc/sweep were made on 2026-12-26 (12:44 UTC, 1598 s) from a folder laid out as a sign-off run and filled from `signoff sim` runs of the model bench at each corner and the drift bench at tt_027C_1v80 (the runs named above) and of the trim bench at the four corners with 30 samples (`signoff sim signoff/ortrim.toml trim`, 2026-12-26 11:35 to 11:51 UTC), all with the OTA and DAC extracted. Every one of the 8,000 calibrations ended within 0.263 mV of zero offset, and the transfer was a straight line within 0.001 mV, with a gain of 3.9979 to 4.0015 and the full 0.800 V swing at every corner, as in the records made before from the CI run of commit 9396135.
+
+| Corner | Warm-up, worst offset (mV) | Warm-up, columns within 0.6 mV | Warm-up, above 1.0 mV | Hold, code changes in 10,000 frames |
+|---|---|---|---|---|
+| tt_027C_1v80 | 0.602 | 1,999 of 2,000 | 0 | 0 |
+| ss_n40C_1v62 | 0.625 | 1,994 of 2,000 | 0 | 0 |
+| ss_125C_1v62 | 0.569 | 2,000 of 2,000 | 0 | 1, a failure |
+| ff_125C_1v98 | 0.592 | 2,000 of 2,000 | 0 | 0 |
+
+The code change at ss_125C_1v62 followed a search decision that the decision noise had turned, and the warm-up's worst offsets exceed an LSB because the tracking moves a code only after the offset at the next code has changed sign in four checks in a row (note: held code moved after a search decision error). The model's DAC settles at once, so these records do not show the gate-line recovery described above.
 
 ## Curves
 

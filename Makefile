@@ -47,7 +47,7 @@ build/ortrim_cal_cosim.vvp: $(RTL)
 sim: all
 	signoff sim signoff/ortrim.toml channel --corner $(CORNER) --samples 0
 
-# record calibrations and the transfer on the model, from the last sign-off run; CI does not
+# record calibrations, the transfer and the tracking records on the model, from the last sign-off run; CI does not
 SIGNOFF_RUN ?= build/signoff/ortrim
 sweep:
 	tclsh model/sweep.tcl $(SIGNOFF_RUN)

@@ -1,5 +1,10 @@
 Ortrim offset drift, trimmed at the corner and read at -40 C and 125 C
 
+* solver
+* Without gmin stepping each operating point goes straight to source stepping, which is several times
+* faster on the extracted DAC, and KLU factors it faster again.
+.options klu gminsteps=0
+
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -178,7 +178,7 @@ proc logic_wave {changes} {
 }
 
 # lay out the loads and checks in time
-# Stimuli change 48 ns after a rising clock edge, which falls at 22.1 ns and every 100 ns after.
+# Stimuli change 48 ns after a rising clock edge, which comes at 22.1 ns and every 100 ns after.
 # Each step waits its pause, loads a code with a planted offset, waits out the recovery and makes
 # one check. A step ends on the clock edge at which the logic lowers cal_busy.
 proc schedule {steps hold recover} {
@@ -388,6 +388,15 @@ proc main {} {
         lappend held_names held$index
     }
     set transient [read_figures $log tracking_tran [list {*}$held_names read1 read2]]
+
+    # A single check never moves the code, which must still be the loaded one after each.
+    set index 1
+    foreach event $events {
+        if {[expr {int(round([dict get $transient held$index]))}] != [dict get $event code]} {
+            error "code [dict get $transient held$index] after check $index, loaded [dict get $event code]"
+        }
+        incr index
+    }
 
     # votes toward the searched code from two above, two below, and a hold at it
     set astray 0

@@ -33,6 +33,17 @@ proc unity_copies {} {
     return "* OTA in unity gain at each code\n[join $lines \n]"
 }
 
+# kit buffers that hold the trim code at 32 with the half-LSB cell off, from the nodes high and low
+proc code_32_buffers {} {
+    set lines {}
+    foreach place {5 4 3 2 1 0} {
+        set level [expr {$place == 5 ? "high" : "low"}]
+        lappend lines "xbuf$place $level vss vss vdd vdd trim$place sky130_fd_sc_hd__buf_2"
+    }
+    lappend lines "xbufh low vss vss vdd vdd half sky130_fd_sc_hd__buf_2"
+    return [join $lines \n]
+}
+
 # write the block runs: OTA, trim DAC, capacitors and switch, each with the kit's bias
 # One transient from a supply ramp steps every block through its phases. An operating point of the
 # boosted OTA needs source stepping that takes half a minute for each point, where the transient
@@ -59,15 +70,9 @@ vhigh high 0 {vdd}
 * seven times the source gates that one network drives, and at ss, -40 C it had not risen 3 us after
 * the ramp ended.
 
-* code 32 for the amplifier copies
-xbuf5 high vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2
-xbuf4 low vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
-xbuf3 low vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
-xbuf2 low vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
-xbuf1 low vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
-xbuf0 low vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
-xbufh low vss vss vdd vdd half sky130_fd_sc_hd__buf_2
-
+* code 32 for the amplifier copies}
+    puts $deck [code_32_buffers]
+    puts $deck {
 * OTA with its output held
 * Output 1.2 V and then 0.6 V, each with the input at +1 mV and -1 mV, give gain and transconductance.
 * Then the input is overdriven both ways for the slew currents, and stepped for its capacitance.
@@ -312,15 +317,9 @@ rref vrefsrc vref 100
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* code 32
-xbuf5 high vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2
-xbuf4 low vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
-xbuf3 low vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
-xbuf2 low vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
-xbuf1 low vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
-xbuf0 low vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
-xbufh low vss vss vdd vdd half sky130_fd_sc_hd__buf_2
-
+* code 32}
+    puts $deck [code_32_buffers]
+    puts $deck {
 * OTA integrating on its load
 xiref vdd vss iin ortrim_iref
 xcbias vdd vss iin ncrs ncas pcas pcrs ortrim_cbias

@@ -158,7 +158,7 @@ reviews. "Runs by hand" are listed below the table.
      - Checks at half an LSB on each side of the code, with hysteresis only after a move, let a column whose zero lies near an edge vote outward about one time in three, so its code and its level in the image flicker.
      - Blocks tracking
      - Checks at one LSB on each side with the half-LSB cell off, so a code that has just moved sits in the middle of its band; four equal votes in a row to move, and a hold vote clears the count.
-     - Logic bench (runs by hand, below): with the zero half an LSB from the searched code on either side and a latch that votes outward whenever the trial code's offset lies within half an LSB of zero, eight checks left the code where the search put it; three outward votes and a hold, four times over, moved no code. Model record at one temperature: MODEL_FRAMES.
+     - Logic bench (runs by hand, below): with the zero 0.45 LSB from the searched code on either side and a latch that votes outward whenever the trial code's offset lies within half an LSB of zero, eight checks left the code where the search put it; three outward votes and a hold, four times over, moved no code. `make sweep` on the model, 2,000 columns and 10,000 frames at each corner's temperature with the estimated decision noise (doc/sweep): no code change at three corners, and one at ss_125C_1v62, where a search decision turned by a noise draw of four sigma had left the code 0.88 LSB from zero and the checks moved it back once; listed in signoff/pending as tracking_hold_record.
    * - DR-28
      - The simulation budget did not close: the channel bench took 110 of 183 processor minutes in CI, and a tracking bench that ran the search and then several checks in one deck would be about six channel transients, which d_cosim can't chain.
      - Blocks CI time

@@ -61,6 +61,15 @@ From `signoff run signoff/ortrim.toml` in the CI run of commit 9396135 on a clea
 | Phase margin of the NMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 69.49 | deg | ff_125C_1v98 | 69.49 | 72.974 | met on the schematic |
 | out within 20 mV of vref in the booster bench, so the margins are those of a working amplifier | at most 20 | 0.61041 | mV | ff_125C_1v98 | 0.071899 | 0.61041 | met on the schematic |
 
+The tracking rows came after that run. With the OTA and trim DAC extracted and no mismatch, `signoff sim signoff/ortrim.toml tracking` at the four corners (2026-12-26, 11:54 to 11:59 UTC) gave these figures, and the tracking cases of the logic bench passed on the RTL and on the routed netlist (datasheet, section Logic):
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Tracking checks that did not vote toward the searched code after a load two LSB above and two below, or did not hold at it | at most 0 | 0 | | every corner | met on the schematic |
+| Tracking decisions against the operating points' signs, with the zero planted a tenth of an LSB from the trial code across each major carry | at most 0 | 0 | | every corner | met on the schematic |
+| Input-referred offset read with S_rst closed as cal_busy falls after the tracking checks | at most 0.6 | 0.128 | mV | ff_125C_1v98 | met on the schematic |
+| Change of that offset over the next 10 us | at most 0.05 | 0.0013 | mV | ss_125C_1v62 | met on the schematic |
+
 In that CI run the whole of `make test` took 1059 s on 8 cores and 106.8 processor minutes (105.0 user, 1.8 system), and the channel bench's 124 runs 48.4 of them. The project's design review gives the runs behind each case, and the crossings of the specification's ranges.
 
 ## Using the channel

@@ -102,6 +102,26 @@ A check therefore takes 220 cycles (22 us) from the clock edge that samples trac
 
 Each code change kicks the DAC's gate line, which recovers with a time constant of 1.0 to 1.5 us. The 60-cycle holds are sized from a transistor run at the major carries (15 to 16, 31 to 32, 47 to 48), where a change switches 31 or more units. At the worst carry and corner (47 to 49 at ss_125C_1v62) the offset is within a tenth of an LSB of its final value 4.26 us after the change, and within 0.015 mV after 6 us. The search at power-up does not wait in this way, and its figures above include the kick.
 
+The tracking bench (benches/tracking.tcl) runs the front end with the OTA and trim DAC extracted and the logic in d_cosim at each corner, without mismatch. It loads the code two LSB above the searched one, then two below, then the searched code itself, with one check after each, and reads the offset with S_rst closed as cal_busy falls. It then plants an input offset that puts the zero a tenth of an LSB from the trial code across each major carry, on the side away from which the code change kicks the offset, and compares each decision with the sign that operating points give. The figures below come from `signoff sim signoff/ortrim.toml tracking` at the four corners (2026-12-26, 11:54 to 11:59 UTC).
+
+| Figure | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | Limit |
+|---|---|---|---|---|---|
+| Searched code | 32 | 32 | 32 | 33 | |
+| Votes from c + 2, c - 2 and c | down, up, hold | down, up, hold | down, up, hold | down, up, hold | toward c, then hold |
+| Decisions at the carries against the operating points | 6 of 6 | 6 of 6 | 6 of 6 | 6 of 6 | every one |
+| Offset read after the checks | 0.087 | 0.072 | 0.118 | 0.128 mV | 0.6 mV |
+| Change of that read over the next 10 us | 0.4 | 0.3 | 1.3 | 0.0 uV | 50 uV |
+
+Long records on the model (`make sweep` of 2026-12-26 from 14:29 UTC, section Long records on the model) give the warm-up and the hold over many columns, with the decision noise that .noise estimates for each integrate phase and each column's own drift:
+
+| Figure, 2,000 columns | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | Limit |
+|---|---|---|---|---|---|
+| Worst offset in a warm-up from -40 C to 125 C at 1 C a frame | 0.602 | 0.625 | 0.569 | 0.592 mV | 1.0 mV, aim 0.6 mV |
+| Columns within 0.6 mV through the warm-up | 1,999 | 1,994 | 2,000 | 2,000 | |
+| Code changes in 10,000 frames at the corner's temperature | 0 | 0 | 1 | 0 | none |
+
+The one change at ss_125C_1v62 corrected a code that a noise draw four times the decision noise had put 0.88 LSB from zero during the search. It is listed as a miss in signoff/pending, and so is the aim of 0.6 mV, which 7 of 8,000 columns exceed by up to 0.025 mV.
+
 S_rst belongs to the check while cal_busy is high, so phi_rst has no effect then. As a check starts, S_rst is open for the first half cycle, whatever phi_rst was, because the switches close half a cycle after their phase begins. A rising edge of cal_en during a check abandons it and starts the full search, and a load abandons it and takes the loaded code, after which cal_busy stays high for the 60-cycle recovery. A track edge during a check is ignored. The code changes only at the end of a check, so a read never sees a trial code.
 
 ## Electrical characteristics
@@ -210,7 +230,7 @@ The model leaves out noise other than the decision noise, the DAC's gate-line re
 
 `make sweep` (model/sweep.tcl) runs four records at each corner, with the model's parameters from the model bench of a sign-off run. Two run in Icarus: 2,000 calibrations of untrimmed offsets, drawn with a fixed seed from the mean and sigma of that corner's trim_range figures, and a ramp of col by 0.2 V after a reset, so that out covers the 0.8 V range. Two run in Verilator, on 2,000 columns with the same offsets, each with its own drift drawn from the drift bench's samples and the corner's decision noise: a warm-up from -40 C to 125 C at 1 C for each frame after a search at -40 C, and 10,000 frames at the corner's own temperature after a search there, each frame holding one tracking check and one read with S_rst closed. doc/sweep holds every record, failures included, and a summary with the run time.
 
-The records in doc/sweep were made on 2026-12-26 (12:44 UTC, 1598 s) from a folder laid out as a sign-off run and filled from `signoff sim` runs of the model bench at each corner and the drift bench at tt_027C_1v80 (the runs named above) and of the trim bench at the four corners with 30 samples (`signoff sim signoff/ortrim.toml trim`, 2026-12-26 11:35 to 11:51 UTC), all with the OTA and DAC extracted. Every one of the 8,000 calibrations ended within 0.263 mV of zero offset, and the transfer was a straight line within 0.001 mV, with a gain of 3.9979 to 4.0015 and the full 0.800 V swing at every corner, as in the records made before from the CI run of commit 9396135.
+The records in doc/sweep were made on 2026-12-26 (from 14:29 UTC, 1972 s on 8 cores with four processes at a time, 129 processor minutes) from a folder laid out as a sign-off run and filled from `signoff sim` runs of the model bench at each corner and the drift bench at tt_027C_1v80 (the runs named above) and of the trim bench at the four corners with 30 samples (`signoff sim signoff/ortrim.toml trim`, 2026-12-26 11:35 to 11:51 UTC), all with the OTA and DAC extracted. Every one of the 8,000 calibrations ended within 0.263 mV of zero offset, and the transfer was a straight line within 0.001 mV, with a gain of 3.9979 to 4.0015 and the full 0.800 V swing at every corner, as in the records made before from the CI run of commit 9396135.
 
 | Corner | Warm-up, worst offset (mV) | Warm-up, columns within 0.6 mV | Warm-up, above 1.0 mV | Hold, code changes in 10,000 frames |
 |---|---|---|---|---|

@@ -14,4 +14,4 @@ The same mechanism sets the worst offsets of the warm-up. A code moves only afte
 
 ortrim_cal is unchanged, so the record stands as a failure. A longer vote was tried on the model: with VOTES = 6, and the same offsets, drifts and noise draws, column 1929 kept code 34 for the 10,000 frames, and no column of the hold record at ss_125C_1v62 changed its code. Six votes in a row at a probability of 0.127 come once in about 270,000 frames. The warm-up lags more, though: its worst offset rose to 0.642 mV at ss_n40C_1v62 (1,967 of 2,000 columns within 0.6 mV) and to 0.629 mV at ss_125C_1v62 (1,998). Repeating the last decisions of the search would remove the cause instead, but two more bit phases take 4.8 us, and calibration would then need 21.6 us against the 20 us of the specification.
 
-The records are in doc/sweep, made by `make sweep` on 2026-12-26 from 12:44 UTC. The runs with six votes and with other seeds used copies of model/ortrim_tracking_tb.sv with the same parameters, by hand on 2026-12-26 between 13:10 and 13:41 UTC.
+The records were first made by `make sweep` on 2026-12-26 from 12:44 UTC, with a check of 175 cycles, and made again from 14:29 UTC with the check of 220 cycles that the logic now has. Both gave the same records, which are in doc/sweep, because the model's DAC settles at once. The runs with six votes and with other seeds used copies of model/ortrim_tracking_tb.sv with the same parameters, by hand on 2026-12-26 between 13:10 and 13:41 UTC.

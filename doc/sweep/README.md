@@ -15,7 +15,7 @@ calibration.csv and transfer.csv are run in Icarus Verilog. A calibration fails 
 
 ## Tracking
 
-warmup.csv and stable.csv are run in Verilator, 2000 columns at each corner in batches of 250 side by side in one testbench (model/ortrim_tracking_tb.sv), with the same untrimmed offsets as the calibrations. Each column is calibrated by a search, and each frame then holds one check (a rising edge of track, which took 175 cycles) and one read of out - vref with S_rst closed. Every integrate phase adds one normal draw of the corner's DECISION_NOISE, an estimate from .noise, to the offset. The offset's drift from 27 C is drawn for each column from a normal distribution with the mean, sigma and correlation of the 30 samples of the drift bench at tt_027C_1v80 in the same run (logs dated up to 2026-12-26 12:07 UTC), with seed 3. The same drifts are used at every corner, on top of the corner's own parameters.
+warmup.csv and stable.csv are run in Verilator, 2000 columns at each corner in batches of 250 side by side in one testbench (model/ortrim_tracking_tb.sv), with the same untrimmed offsets as the calibrations. Each column is calibrated by a search, and each frame then holds one check (a rising edge of track, which took 220 cycles) and one read of out - vref with S_rst closed. Every integrate phase adds one normal draw of the corner's DECISION_NOISE, an estimate from .noise, to the offset. The offset's drift from 27 C is drawn for each column from a normal distribution with the mean, sigma and correlation of the 30 samples of the drift bench at tt_027C_1v80 in the same run (logs dated up to 2026-12-26 12:07 UTC), with seed 3. The same drifts are used at every corner, on top of the corner's own parameters.
 
 | Drift from 27 C | Mean (mV) | Sigma (mV) |
 |---|---|---|
@@ -48,4 +48,4 @@ Each column is calibrated at the corner's temperature and then checked in 10000 
 
 ## Run time
 
-The sweep started 2026-12-26 12:44 UTC and took 1598 s of wall time and 104.7 processor minutes, with at most four processes at a time (one for each corner) on a machine of 8 cores shared with other work.
+The sweep started 2026-12-26 14:29 UTC and took 1972 s of wall time and 129.0 processor minutes, with at most four processes at a time (one for each corner) on a machine of 8 cores shared with other work.

@@ -1,6 +1,6 @@
 # Ortrim column readout channel
 
-Ortrim amplifies the reset-to-signal difference of one pixel column by four and passes it to the 2 pF sampling capacitor of a column ADC. It is built for an automotive camera sensor on SKY130, where each column's own offset would otherwise show up as fixed-pattern noise that drifts between a cold start and a hot engine bay. At every power-up a successive-approximation search trims the amplifier's offset with a 6-bit current DAC, so that the input-referred offset stays within 1.0 mV from -40 C to 125 C and from 1.62 V to 1.98 V. The calibration takes 16.8 us and needs no test equipment.
+Ortrim amplifies the reset-to-signal difference of one pixel column by four and passes it to the 2 pF sampling capacitor of a column ADC. It is built for an automotive camera sensor on SKY130, where each column's own offset would otherwise show up as fixed-pattern noise that drifts between a cold start and a hot engine bay. At every power-up a successive-approximation search trims the amplifier's offset with a 6-bit current DAC, so that the input-referred offset stays within 1.0 mV from -40 C to 125 C and from 1.62 V to 1.98 V. The calibration takes 16.8 us and needs no test equipment, and a check of 22 us in each frame's blanking keeps the code as the channel warms up.
 
 The channel consists of a 3T pixel and a cascoded NMOS column load, a capacitive-feedback amplifier with a gain of four on a gain-boosted folded-cascode OTA, a constant-gm current reference with a four-level cascode bias network (NCRS, NCAS, PCAS, PCRS), the trim DAC with its reference, a StrongARM latch, and the trim search in SystemVerilog. The bias network holds every cascode in saturation while the output swings from 1.20 V down to 0.40 V on a 1.62 V supply at any corner.
 

@@ -78,7 +78,7 @@ vcolumn colsrc 0 {vdd - 0.80}
 
 * device under test in the gain-of-4 loop with S_rst open
 xota vdd vss vref sum out trimp trimn ncrs ncas pcas pcrs pdrive pload ndrive nload ortrim_ota_open
-xcaps col sum out ortrim_caps
+xcaps col sum out vss ortrim_caps
 rbleed sum out 1e12
 csum sum 0 10f
 rcolumn colsrc col 10k

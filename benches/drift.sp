@@ -18,7 +18,7 @@ xtrimref vdd vss vref ncrs idac ortrim_trimref
 xtrimdac vdd vss idac trim5 trim4 trim3 trim2 trim1 trim0 half trimp trimn ortrim_trimdac
 xota vdd vss vref sum out trimp trimn ncrs ncas pcas pcrs ortrim_ota
 xsrst vdd vss sum out high ortrim_switch
-xcaps vss sum out ortrim_caps
+xcaps vss sum out vss ortrim_caps
 
 * loads
 cload out vss 2p

@@ -20,7 +20,7 @@ xcbias vdd vss ibias ncrs ncas pcas pcrs ortrim_cbias
 * as in the search. Col rests at a static level with the row deselected.
 vadded shifted vref 0
 xota vdd vss shifted sum out trimp trimn ncrs ncas pcas pcrs ortrim_ota
-xcaps col sum out ortrim_caps
+xcaps col sum out vss ortrim_caps
 xsrst vdd vss sum out sw_rst ortrim_switch
 xscal vdd vss vref sum sw_cal ortrim_switch
 cwsum sum vss 5f

@@ -17,7 +17,7 @@ vcolumn colsrc 0 {vdd - 0.80}
 
 * gain-of-4 loop with S_rst open
 xota1 vdd vss vref sum1 amp1 trimp1 trimn1 ncrs1 ncas1 pcas1 pcrs1 ortrim_ota
-xcaps1 col1 sum1 out1 ortrim_caps
+xcaps1 col1 sum1 out1 vss ortrim_caps
 * Leave out the open S_rst and S_cal, because their junction leakage into the 1 TOhm would move the
 * operating point by hundreds of millivolts. A 10 fF wire and switch load takes their place on sum.
 rbleed1 sum1 out1 1e12
@@ -28,7 +28,7 @@ xcolload1 col1 ncrs1 ncas1 vss ortrim_colload
 
 * unity-gain reset loop with S_rst closed
 xota2 vdd vss vref sum2 amp2 trimp2 trimn2 ncrs2 ncas2 pcas2 pcrs2 ortrim_ota
-xcaps2 col2 sum2 out2 ortrim_caps
+xcaps2 col2 sum2 out2 vss ortrim_caps
 csum2 sum2 0 5f
 xsrst2 vdd vss sum2 out2 vdd ortrim_switch
 rcolumn2 colsrc col2 10k

@@ -88,7 +88,7 @@ vinput innm vref pwl(0 0 10.3u 0 10.5u 10m)}
     puts $deck {
 * capacitors on sum, with both switches open, stepped from col, out and sum in turn
 * Each step takes 0.2 us, because a 10 ns step lost 0.8 % of its charge at the 5 ns time step.
-xcapsc colc sumc outc ortrim_caps
+xcapsc colc sumc outc vss ortrim_caps
 xsrstc vdd vss sumc outc low ortrim_switch
 xscalc vdd vss refc sumc low ortrim_switch
 cwsumc sumc vss 5f
@@ -103,7 +103,7 @@ xcbiasl vdd vss iinl ncrsl ncasl pcasl pcrsl ortrim_cbias
 xotal vdd vss vref suml outl trimpl trimnl ncrsl ncasl pcasl pcrsl ortrim_ota
 xtrimrefl vdd vss vref ncrsl idacl ortrim_trimref
 xtrimdacl vdd vss idacl trim5 trim4 trim3 trim2 trim1 trim0 half trimpl trimnl ortrim_trimdac
-xcapsl coll suml outl ortrim_caps
+xcapsl coll suml outl vss ortrim_caps
 xsrstl vdd vss suml outl rst ortrim_switch
 xscall vdd vss vref suml low ortrim_switch
 cwsuml suml vss 5f
@@ -116,7 +116,7 @@ xbufrst rstsrc vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 
 * charge that S_rst leaves on sum as it opens at 4 us
 * The output side is the 2 pF load driven through about 1/gm, as the OTA holds it.
-xcapsi coli sumi outi ortrim_caps
+xcapsi coli sumi outi vss ortrim_caps
 xsrsti vdd vss sumi outi rst ortrim_switch
 xscali vdd vss refi sumi low ortrim_switch
 cwsumi sumi vss 5f
@@ -327,7 +327,7 @@ vinput inp vref dc 0 ac 1
 xota vdd vss inp sum out trimp trimn ncrs ncas pcas pcrs ortrim_ota
 xtrimref vdd vss vref ncrs idac ortrim_trimref
 xtrimdac vdd vss idac trim5 trim4 trim3 trim2 trim1 trim0 half trimp trimn ortrim_trimdac
-xcaps vref sum out ortrim_caps
+xcaps vref sum out vss ortrim_caps
 lreset out sum 1e12
 xscal vdd vss held sum high ortrim_switch
 chold held vref 1

@@ -26,7 +26,7 @@ xcolload col ncrs ncas vss ortrim_colload
 * switches are left out, because their junction leakage through the 1 TOhm would move out by
 * hundreds of millivolts, and 10 fF stands in for them on sum.
 xota vdd vss vref sum out trimp trimn ncrs ncas pcas pcrs ortrim_ota
-xcaps col sum out ortrim_caps
+xcaps col sum out vss ortrim_caps
 rbleed sum out 1e12 noisy=0
 csum sum vss 10f
 

@@ -9,7 +9,7 @@ xcolload col ncrs ncas vss ortrim_colload
 
 * amplifier
 xota vdd vss vref sum out trimp trimn ncrs ncas pcas pcrs ortrim_ota
-xcaps col sum out ortrim_caps
+xcaps col sum out vss ortrim_caps
 xsrst vdd vss sum out sw_rst ortrim_switch
 xscal vdd vss vref sum sw_cal ortrim_switch
 

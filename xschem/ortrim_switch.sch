@@ -27,12 +27,12 @@ C {lab_pin.sym} 230 0 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 270 0 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 270 30 0 0 {name=l12 lab=b}
 T {carries the switch below 0.9 V} 290 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -200 0 0 {name=Mp L=0.5 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -200 0 0 {name=Mp L=0.5 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 -230 0 0 {name=l13 lab=b}
 C {lab_pin.sym} 230 -200 0 0 {name=l14 lab=enb}
 C {lab_pin.sym} 270 -200 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 270 -170 0 0 {name=l16 lab=a}
-T {lvt for 2 kOhm at 1.20 V on 1.62 V, L=0.5 to cut leakage hot} 290 -220 0 0 0.2 0.2 {}
+T {lvt for 4.4 kOhm at 1.20 V on 1.62 V, W=3 so mismatch leaves under 0.4 fC, L=0.5 to cut leakage hot} 290 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=Mnda L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l17 lab=a}
 C {lab_pin.sym} 480 0 0 0 {name=l18 lab=enb}
@@ -45,18 +45,18 @@ C {lab_pin.sym} 730 0 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 770 0 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 770 30 0 0 {name=l24 lab=b}
 T {half of Mn, absorbs its channel charge on b} 790 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=Mpda L=0.5 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=Mpda L=0.5 W=1.43 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 0 {name=l25 lab=a}
 C {lab_pin.sym} 480 -200 0 0 {name=l26 lab=end}
 C {lab_pin.sym} 520 -200 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 520 -170 0 0 {name=l28 lab=a}
-T {just under half of Mp, trimmed in the channel for least charge on a} 540 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=Mpdb L=0.5 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {just under half of Mp, trimmed on the switch bench for least charge on a} 540 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=Mpdb L=0.5 W=1.43 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 -230 0 0 {name=l29 lab=b}
 C {lab_pin.sym} 730 -200 0 0 {name=l30 lab=end}
 C {lab_pin.sym} 770 -200 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 770 -170 0 0 {name=l32 lab=b}
-T {just under half of Mp, trimmed in the channel for least charge on b} 790 -220 0 0 0.2 0.2 {}
+T {just under half of Mp, trimmed on the switch bench for least charge on b} 790 -220 0 0 0.2 0.2 {}
 C {capa.sym} 1000 0 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1000 -30 0 0 {name=l33 lab=enb}
 C {lab_pin.sym} 1000 30 0 0 {name=l34 lab=vss}

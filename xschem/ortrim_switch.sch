@@ -45,22 +45,18 @@ C {lab_pin.sym} 730 0 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 770 0 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 770 30 0 0 {name=l24 lab=b}
 T {half of Mn, absorbs its channel charge on b} 790 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=Mpda L=0.5 W=1.43 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=Mpda L=0.5 W=1.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 0 {name=l25 lab=a}
 C {lab_pin.sym} 480 -200 0 0 {name=l26 lab=end}
 C {lab_pin.sym} 520 -200 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 520 -170 0 0 {name=l28 lab=a}
-T {just under half of Mp, trimmed on the switch bench for least charge on a} 540 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=Mpdb L=0.5 W=1.43 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {just under half of Mp, trimmed on the drawn switch for least charge on a} 540 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=Mpdb L=0.5 W=1.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 -230 0 0 {name=l29 lab=b}
 C {lab_pin.sym} 730 -200 0 0 {name=l30 lab=end}
 C {lab_pin.sym} 770 -200 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 770 -170 0 0 {name=l32 lab=b}
-T {just under half of Mp, trimmed on the switch bench for least charge on b} 790 -220 0 0 0.2 0.2 {}
-C {capa.sym} 1000 0 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 -30 0 0 {name=l33 lab=enb}
-C {lab_pin.sym} 1000 30 0 0 {name=l34 lab=vss}
-T {wire load on enb} 1020 -10 0 0 0.2 0.2 {}
+T {just under half of Mp, trimmed on the drawn switch for least charge on b} 790 -220 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=Mip2 L=0.35 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -480 0 0 {name=l101 lab=vdd}
@@ -74,7 +70,3 @@ C {lab_pin.sym} -20 -330 0 0 {name=l106 lab=enb}
 C {lab_pin.sym} 20 -330 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 20 -300 0 0 {name=l108 lab=vss}
 T {matches Min} 40 -350 0 0 0.2 0.2 {}
-C {capa.sym} 1100 -50 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 -80 0 0 {name=l109 lab=end}
-C {lab_pin.sym} 1100 -20 0 0 {name=l110 lab=vss}
-T {wire load on end} 1120 -60 0 0 0.2 0.2 {}

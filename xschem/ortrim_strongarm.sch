@@ -40,42 +40,42 @@ C {lab_pin.sym} -20 200 0 0 {name=l18 lab=clki}
 C {lab_pin.sym} 20 200 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 230 0 0 {name=l20 lab=vss}
 T {strong tail for a fast first phase} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l21 lab=fp}
 C {lab_pin.sym} -20 0 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 30 0 0 {name=l24 lab=tail}
-T {W*L of 4 um2 for 3 mV offset sigma} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=M2 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W*L of 8 um2 for 2.2 mV offset sigma, eight fingers for the common centroid} 40 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=M2 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 0 {name=l25 lab=fn}
 C {lab_pin.sym} 230 0 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} 270 0 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 270 30 0 0 {name=l28 lab=tail}
-T {W*L of 4 um2 for 3 mV offset sigma} 290 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M3 L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W*L of 8 um2 for 2.2 mV offset sigma, eight fingers for the common centroid} 290 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M3 L=0.3 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} -20 -200 0 0 {name=l30 lab=outp}
 C {lab_pin.sym} 20 -200 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 -170 0 0 {name=l32 lab=fp}
-T {L=0.3 because its mismatch adds to the offset} 40 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -200 0 0 {name=M4 L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L=0.3 because its mismatch adds to the offset, two fingers for the common centroid, 2 um each as narrower fingers mismatch more} 40 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -200 0 0 {name=M4 L=0.3 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -230 0 0 {name=l33 lab=outp}
 C {lab_pin.sym} 230 -200 0 0 {name=l34 lab=outn}
 C {lab_pin.sym} 270 -200 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 270 -170 0 0 {name=l36 lab=fn}
-T {L=0.3 because its mismatch adds to the offset} 290 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M5 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L=0.3 because its mismatch adds to the offset, two fingers for the common centroid, 2 um each as narrower fingers mismatch more} 290 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M5 L=0.35 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l38 lab=outp}
 C {lab_pin.sym} 20 -400 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 20 -370 0 0 {name=l40 lab=outn}
-T {lvt, regenerates at 1.62 V} 40 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -400 0 0 {name=M6 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, regenerates at 1.62 V, two fingers for the common centroid, 1 um each as narrower fingers mismatch more} 40 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -400 0 0 {name=M6 L=0.35 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 -430 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 230 -400 0 0 {name=l42 lab=outn}
 C {lab_pin.sym} 270 -400 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 270 -370 0 0 {name=l44 lab=outp}
-T {lvt, regenerates at 1.62 V} 290 -420 0 0 0.2 0.2 {}
+T {lvt, regenerates at 1.62 V, two fingers for the common centroid, 1 um each as narrower fingers mismatch more} 290 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=M7 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 480 -400 0 0 {name=l46 lab=clki}
@@ -172,11 +172,3 @@ C {lab_pin.sym} 2730 0 0 0 {name=l106 lab=q}
 C {lab_pin.sym} 2770 0 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 2770 30 0 0 {name=l108 lab=vss}
 T {minimum, q has a clock period to settle} 2790 -20 0 0 0.2 0.2 {}
-C {capa.sym} 1000 0 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 -30 0 0 {name=l109 lab=outn}
-C {lab_pin.sym} 1000 30 0 0 {name=l110 lab=vss}
-T {wire load, equal on both outputs} 1020 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1250 0 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1250 -30 0 0 {name=l111 lab=outp}
-C {lab_pin.sym} 1250 30 0 0 {name=l112 lab=vss}
-T {wire load, equal on both outputs} 1270 -10 0 0 0.2 0.2 {}

@@ -64,7 +64,7 @@ end
 
 * bisect the trip point to 0.1 mV
 * Each decision is read as the sign of outp - outn 2.5 ns after the clock edge, which gave the same trip
-* points as q read 14.5 ns after it at every corner, in a quarter of the time. Ten halvings of
+* points as q read 14.5 ns after it at every corner, in a third of the time. Ten halvings of
 * 102.4 mV leave 0.1 mV.
 if $agree = 1 & $low_decision = 0 & $high_decision = 1
   repeat 10

@@ -21,7 +21,8 @@ xtrimdac vdd vss idac trim5 trim4 trim3 trim2 trim1 trim0 half trimp trimn ortri
 xcmp vdd vss out vref cmp_clk cmp_q ortrim_strongarm
 
 * wire loads
-* The sum node is kept short and shielded, so 5 fF is an estimate for the route from the caps to the OTA.
+* These are the routes between cells, which no cell's layout holds yet. The sum node is kept short
+* and shielded, so 5 fF is an estimate for the route from the caps to the OTA.
 cwsum sum vss 5f
 cwout out vss 20f
 cwvref vref vss 20f

@@ -18,7 +18,11 @@ xtrimref vdd vss vref ncrs idac ortrim_trimref
 xtrimdac vdd vss idac trim5 trim4 trim3 trim2 trim1 trim0 half trimp trimn ortrim_trimdac
 
 * comparator
-xcmp vdd vss out vref cmp_clk cmp_q ortrim_strongarm
+* The latch's tail pulls about 40 fC out of each input as it strobes. out holds about 2.3 pF, so the
+* latch takes vref through 20 kOhm onto 2.3 pF of its own, and the dip is the same on both inputs.
+xrlatch vref vref_latch vss sky130_fd_pr__res_high_po_0p35 L=3.5 mult=1 m=1
+xclatch vref_latch vss sky130_fd_pr__cap_mim_m3_1 W=33.2 L=33.2 MF=1 m=1
+xcmp vdd vss out vref_latch cmp_clk cmp_q ortrim_strongarm
 
 * wire loads
 * These are the routes between cells, which no cell's layout holds yet. The sum node is kept short

@@ -78,16 +78,24 @@ The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, 
 
 ## Drawn blocks
 
-The OTA and the trim DAC are drawn in Magic by one Tcl script each (layout/), with the kit's own device generators and explicit wires. `make layout` writes them to build/layout, and nothing drawn is committed. Every bench of the channel simulates both cells from their extracted layouts (capacitance only), while the other cells stay schematics.
+Six cells are drawn in Magic by one Tcl script each (layout/), with the kit's own device generators and explicit wires: the OTA, the trim DAC, and the cells that touch sum, out and col (the capacitors, the switch, the latch and the column load). `make layout` writes them to build/layout, and nothing drawn is committed. Every bench of the channel simulates these six from their extracted layouts (capacitance only). The pixel and the bias chain (ortrim_iref, ortrim_cbias, ortrim_trimref) stay schematics, and spice/ortrim_afe.spice keeps estimated loads for the routes between cells, which no layout holds yet. Each cell but the trim DAC is no wider than the OTA, so that the channel's cells can later be stacked into one strip at a column pitch.
 
 | Cell | Area | Layout | Own sign-off |
 |---|---|---|---|
-| ortrim_ota | 7280 um2 (44.2 by 164.8 um) | common-centroid input quad with dummy fingers at both ends; PMOS sources and NMOS sinks interdigitated, cascodes as matched pairs, every device in its own guard ring; metal3 spines beside the stack, inn and out on opposite sides | signoff/ortrim_ota.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, ota_dc_gain 81.5 to 89.8 dB on the drawn OTA alone, fault quad_dummy_on_inn caught by LVS) |
-| ortrim_trimdac | 30781 um2 (225.4 by 136.6 um) | one unit cell (sink and two switches) in an 11 by 11 array; each bit's units symmetric about the centre, the 13 bias diode units inside, a ring of 40 dummy units with the sink and wires but no switches; trimp and trimn on metal4 branches, 78 fF each | signoff/ortrim_trimdac.toml: SIGNOFF PASS in the same CI run (zero DRC errors in both decks, LVS match, dac_step_error 0.242 LSB at worst) |
+| ortrim_ota | 7280 um2 (44.2 by 164.8 um) | common-centroid input quad with dummy fingers at both ends; PMOS sources and NMOS sinks interdigitated, cascodes as matched pairs, every device in its own guard ring; metal3 spines beside the stack, inn and out on opposite sides | signoff/ortrim_ota.toml: ota_dc_gain on the drawn OTA alone, fault quad_dummy_on_inn caught by LVS |
+| ortrim_trimdac | 30781 um2 (225.4 by 136.6 um) | one unit cell (sink and two switches) in an 11 by 11 array; each bit's units symmetric about the centre, the 13 bias diode units inside, a ring of 40 dummy units with the sink and wires but no switches; trimp and trimn on metal4 branches, 78 fF each | signoff/ortrim_trimdac.toml: dac_step_error, the worst step between adjacent codes over 30 samples at each corner |
+| ortrim_caps | 1800 um2 (40.3 by 44.7 um) | 3 by 3 array of 250 fF MIM units: Cs the four corners, Cf the centre, dummies between them on vss; sum on metal5 straps over the top plates, col and out on metal2 beneath the bottom plates and dummies; a vss frame on metal3 and metal4 where a neighbour's plates would be | signoff/ortrim_caps.toml: caps_ratio, Cs/Cf from the AC current into sum held at 1.20 V, 30 samples at each corner (3.984 to 4.016); faults feedback_cap_width (Cf drawn 11.08 um square, which passes DRC and LVS) caught by caps_ratio, and caps_out_over_sum caught by LVS |
+| ortrim_switch | 203 um2 (10.9 by 18.7 um) | NMOS and PMOS of the transmission gate in the middle, each half-size dummy mirrored beside it about the gate, the inverter above; a and b at the two lower corners, short | signoff/ortrim_switch.toml: switch_charge, the signed charge left on 1.4 pF as the switch opens from 1.20 V, either side, 30 samples at each corner (within 0.4 fC) |
+| ortrim_strongarm | 2046 um2 (25.5 by 80.2 um) | input pair and both cross-coupled pairs each in two common-centroid rows, the output latch and the local clock drivers beside them; matched nets wired as mirror images about the centre | signoff/ortrim_strongarm.toml: latch_offset, mean plus and minus three sigma of the input-referred offset over 30 samples at each corner (within 15 mV) |
+| ortrim_colload | 236 um2 (12.7 by 18.7 um) | the cascode stacked on the sink, two fingers each | signoff/ortrim_colload.toml: colload_current, the current at col from 0.55 V to 1.2 V against its value at 0.9 V (within 2 %) |
 
 ![ortrim_ota](doc/ortrim_ota.png) ![ortrim_trimdac](doc/ortrim_trimdac.png)
 
-Each configuration holds its cell alone, biased by bench devices at the current that the reference gives at that corner. The OTA's configuration holds ota_dc_gain on the drawn OTA; the DAC's adds the project's row dac_step_error, the worst step between adjacent codes in LSB over 30 samples at each corner (limit 0.5 LSB), which a missing or swapped unit fails. `make pictures` redraws the two PNGs from the built layouts.
+![ortrim_caps](doc/ortrim_caps.png) ![ortrim_switch](doc/ortrim_switch.png) ![ortrim_strongarm](doc/ortrim_strongarm.png) ![ortrim_colload](doc/ortrim_colload.png)
+
+Each configuration holds its cell alone, biased by bench devices, and passes DRC in both of the kit's decks and LVS before its row is simulated on the extracted cell. `make pictures` redraws the PNGs from the built layouts.
+
+CELLRESULTS
 
 ## Building and testing
 

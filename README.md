@@ -95,8 +95,6 @@ Six cells are drawn in Magic by one Tcl script each (layout/), with the kit's ow
 
 Each configuration holds its cell alone, biased by bench devices, and passes DRC in both of the kit's decks and LVS before its row is simulated on the extracted cell. `make pictures` redraws the PNGs from the built layouts.
 
-CELLRESULTS
-
 ## Building and testing
 
 The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen and KLayout with the sky130A PDK under `$PDK_ROOT`, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` for the trim search's flow, gnuplot for `make plots`, and the sign-off command `signoff`, which is installed on the design machines and judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.

@@ -13,7 +13,9 @@ column names the test or run that covers each case, with its result.
 2026-12-26 07:51 to 08:09 UTC, with ortrim_ota and ortrim_trimdac simulated from their extracted layouts and
 every other cell from its schematic. It is the first CI run after the changes of DR-25 and DR-28, which
 moved the OTA's sizes, the trim range and the channel bench, so its figures differ from those of earlier
-reviews. "Runs by hand" are listed below the table.
+reviews. The rows from DR-26 on also quote the CI run of commit 926d043 on a clean clone with an empty HOME,
+2026-12-26 18:52 to 19:28 UTC, in which the capacitors, the switch, the latch and the column load are
+simulated from their extracted layouts as well. "Runs by hand" are listed below the table.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +155,7 @@ reviews. "Runs by hand" are listed below the table.
      - A trial code of the tracking mode kicks the DAC's gate line just before the decision that it serves. Across the major carries the offset is still 0.35 to 0.41 mV from its final value 1 us after a one-code step, and its average over an integrate window 0.4 to 2.2 us after the step is 0.30 to 0.35 mV off, nearly one LSB.
      - Blocks tracking
      - Each trial code is held with S_rst closed for 60 cycles before its integrate phase, and the held code for 60 cycles after the check with cal_busy high. The wait comes from a transistor run of every code change that a check makes at the three major carries, at four corners: the worst, 47 to 49 at ss_125C_1v62, is within a tenth of an LSB after 4.26 us and within 0.015 mV after 6 us (note: tracking waits).
-     - Tracking bench at the four corners, OTA and DAC extracted (runs by hand, below): with the zero planted a tenth of an LSB (0.043 to 0.063 mV) from the trial code across each carry, on the side away from which the change kicks the offset, every one of the 24 decisions agreed with the operating points' signs (row tracking_carries). The same bench with the hold cut to 24 cycles at ss_125C_1v62 got 2 of the 6 decisions wrong (codes 15 and 47), so the row sees a short wait. The offset read as cal_busy falls moved by 1.3 uV at most over the next 10 us (row tracking_read_settled, 0.05 mV).
+     - Tracking bench at the four corners, OTA and DAC extracted (runs by hand, below): with the zero planted a tenth of an LSB (0.043 to 0.063 mV) from the trial code across each carry, on the side away from which the change kicks the offset, every one of the 24 decisions agreed with the operating points' signs (row tracking_carries). The same bench with the hold cut to 24 cycles at ss_125C_1v62 got 2 of the 6 decisions wrong (codes 15 and 47), so the row sees a short wait. The offset read as cal_busy falls moved by 1.3 uV at most over the next 10 us (row tracking_read_settled, 0.05 mV). In the CI run of commit 926d043, with the six drawn cells extracted, tracking_carries read 0 at every corner and tracking_read_settled 1.3 uV at most. Its first run with the drawn latch missed tracking_carries at ss_125C_1v62 with 2, because the latch's larger input pair kicked out harder than vref; the latch now takes vref through 20 kOhm onto 2.3 pF (note: latch kick on its reference).
    * - DR-27
      - Checks at half an LSB on each side of the code, with hysteresis only after a move, let a column whose zero lies near an edge vote outward about one time in three, so its code and its level in the image flicker.
      - Blocks tracking
@@ -163,17 +165,17 @@ reviews. "Runs by hand" are listed below the table.
      - The simulation budget did not close: the channel bench took 110 of 183 processor minutes in CI, and a tracking bench that ran the search and then several checks in one deck would be about six channel transients, which d_cosim can't chain.
      - Blocks CI time
      - A budget for every bench (140 processor minutes and 1200 s on 8 cores in all). The channel bench's clock is an XSPICE oscillator that the analog solver does not see, with breakpoints where the solver's own error control does not follow the photodiode or the residue; the DAC's dummy units carry no switches (note: channel bench cost and the solver's time points). CI prints the processor minutes of each bench and fault (benches/bench_times.tcl). The tracking bench is a command bench: a DC search for the code and the planted offsets, then one transient of six loads and checks (note: tracking bench cost).
-     - CI run of commit 9396135 on 8 cores: 1059 s and 106.8 processor minutes, of which the channel bench's 124 runs took 48.4, trim 14.3, drift 9.1, model 6.8, flow 4.6, the faults 9.4 and each other bench 2.2 or less (bench times printed by that run). The same commit pinned to two cores: 3269 s and 105.1 processor minutes (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, 2026-12-26 08:10 to 09:05 UTC), every configuration SIGNOFF PASS. `make sim` 26 s. The oscillator against the analog clock on one circuit, 124 runs each (runs by hand, below): every figure that a row reads moved by 0.02 mV or less, or 0.0073 % for gain, but col_slope_mv_us (0.022 mV/us in 3 runs); no code changed, and the residue moved by 0.002 mV at most; the column levels moved by up to 0.164 mV, which stands in signoff/pending as channel_agreement. The extracted DAC holds 289 devices (377 before), and its own configuration reads dac_step_error 0.242 LSB at worst in the sign-off run (0.202 LSB with the switched dummies; mean 0.097 against 0.089 LSB over the 120 samples of that draw, and 0.091 against 0.100 LSB with seed 7, runs by hand, below). Tracking bench: 1.5 to 2.2 processor minutes a corner run by hand (below), against its budget of 10 for the four.
+     - CI run of commit 9396135 on 8 cores: 1059 s and 106.8 processor minutes, of which the channel bench's 124 runs took 48.4, trim 14.3, drift 9.1, model 6.8, flow 4.6, the faults 9.4 and each other bench 2.2 or less (bench times printed by that run). The same commit pinned to two cores: 3269 s and 105.1 processor minutes (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, 2026-12-26 08:10 to 09:05 UTC), every configuration SIGNOFF PASS. `make sim` 26 s. The oscillator against the analog clock on one circuit, 124 runs each (runs by hand, below): every figure that a row reads moved by 0.02 mV or less, or 0.0073 % for gain, but col_slope_mv_us (0.022 mV/us in 3 runs); no code changed, and the residue moved by 0.002 mV at most; the column levels moved by up to 0.164 mV, which stands in signoff/pending as channel_agreement. The extracted DAC holds 289 devices (377 before), and its own configuration reads dac_step_error 0.242 LSB at worst in the sign-off run (0.202 LSB with the switched dummies; mean 0.097 against 0.089 LSB over the 120 samples of that draw, and 0.091 against 0.100 LSB with seed 7, runs by hand, below). Tracking bench: 1.5 to 2.2 processor minutes a corner run by hand (below), against its budget of 10 for the four. This machine runs the same work about twice as slowly: the CI of commit ffed936 took 2210 s and 203.9 processor minutes here (2026-12-26 17:26 to 18:03 UTC), and the CI run of commit 926d043, with tracking and six drawn cells, 2164 s and 223.0, of which the channel bench took 120.2, trim 22.7, tracking 7.2 and the four new cells' own configurations 5.9. Scaled by that pair the whole is about 1040 s and 117 processor minutes on the machine of the budget, inside it, but it can't be read directly here (signoff/pending: ci_budget).
    * - DR-29
      - Three rows proposed for the drawn cells could not fail for the slip that they guard: the switch's 2 fC, the trim reference's Iu against its own resistor, and the column load from 0.6 V, above the 0.57 V that col reaches at 1.62 V.
      - Risks the drawn cells' rows
      - The switch's signed charge within 0.4 fC over 30 samples at four corners; Iu times a bench copy of the reference's resistor over vref; the column load from 0.55 V. The locked rows of ortrim_caps, ortrim_switch, ortrim_strongarm and ortrim_colload are copied into signoff/.
-     - Not built yet: each drawn cell's own configuration, with a planted slip that its row catches, comes with the drawn cells (signoff/pending: ortrim_caps, ortrim_switch, ortrim_strongarm, ortrim_colload).
+     - CI run of commit 926d043: each of the four cells drawn with zero DRC errors in both of the kit's decks and an LVS match, and signed off alone on the row above at the four corners. caps_ratio 3.9941 to 4.0019 over 30 samples at each corner (3.984 to 4.016); switch_charge -0.173 to 0.353 fC (within 0.4); latch_offset, mean plus and minus three sigma, -9.73 to 7.65 mV (within 15); colload_current 0.217 to 0.264 % (within 2). The planted slip feedback_cap_width, Cf drawn from a unit of 11.08 um in place of 11.03 um, passes DRC and LVS (each side is 0.45 % long, inside LVS's 1 %) and fails caps_ratio with 3.959 to 3.968 over all 120 samples (a run of that configuration with the patch, 2026-12-26 17:55 UTC); it replaces the schematic slip of the same name, which the extracted array no longer simulates. caps_out_over_sum (out run across a sum strap) is caught by LVS, because any wire laid over the sum plates on metal4 or metal5 touches sum in this layout; the nearest wiring slip that shorts nothing moved the ratio by 0.16 % and met the row. The switch's row failed on the schematic at the former sizes (-0.435 fC) and is met with its PMOS halved (note: switch charge under mismatch); the drawn latch's offset row needed its input pair doubled (note: offset spread of the drawn StrongARM latch).
    * - DR-30
      - A tracking check at code 63 would try code 0 and step there after four frames, and a vote count kept across a load or a restart can hold a code two LSB off.
      - Blocks tracking
      - The up decision is skipped at 63 and the down decision at 0, trim_end reports a code at either end, and load, cal_en and rst_n clear the vote count.
-     - Logic bench (runs by hand, below): at codes 0 and 63 with the latch forced outward for eight checks the code stayed and no trial code wrapped; after a search, a move and three more votes, a load two LSB off on the side that returns to the searched code held for three checks, moved after the fourth and ended on the searched code after eight, where it stayed. cal_en, load, track, phi_rst and rst_n at seven points of a check each gave the documented result. The planted slip tracking_hold_count (a hold vote that keeps the count) fails the logic bench.
+     - Logic bench (runs by hand, below): at codes 0 and 63 with the latch forced outward for eight checks the code stayed and no trial code wrapped; after a search, a move and three more votes, a load two LSB off on the side that returns to the searched code held for three checks, moved after the fourth and ended on the searched code after eight, where it stayed. cal_en, load, track, phi_rst and rst_n at seven points of a check each gave the documented result. The planted slip tracking_hold_count (a hold vote that keeps the count) fails the logic bench. In the CI run of commit 926d043 the logic bench gave 0 failures on the RTL and on the routed netlist, and the fault was caught.
 
 Runs by hand
 ------------

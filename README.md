@@ -23,54 +23,53 @@ Ortrim is the column readout channel of an automotive camera sensor on SKY130. A
 
 ## Results
 
-From `signoff run signoff/ortrim.toml` in the CI run of commit 9396135 on a clean clone, 2026-12-26 07:51 to 08:09 UTC, copied from its spec/table.md. It ended SIGNOFF PASS, and so did the configurations of the two drawn cells. ortrim_ota and ortrim_trimdac are simulated from their extracted layouts (capacitance only), every other cell from its schematic, which is why the sign-off calls each status "on the schematic". The model, logic and flow rows come from the project's own command benches. Corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, with 30 mismatch samples (seed fixed by the sign-off) where a row takes them. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. It is a stretch row, missed at every corner and listed in signoff/pending.
+From `signoff run signoff/ortrim.toml` in the CI run of commit 926d043 on a clean clone with an empty HOME, 2026-12-26 18:52 to 19:28 UTC, copied from its spec/table.md. It ended SIGNOFF PASS, and so did the configurations of the six drawn cells. ortrim_ota, ortrim_trimdac, ortrim_caps, ortrim_switch, ortrim_strongarm and ortrim_colload are simulated from their extracted layouts (capacitance only); the pixel, ortrim_iref, ortrim_cbias, ortrim_trimref and the kit buffers from their netlists, which is why the sign-off calls each status "on the schematic". The model, logic, flow and tracking rows come from the project's own command benches. Corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, with 30 mismatch samples (seed fixed by the sign-off) where a row takes them. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. It is a stretch row, missed at every corner and listed in signoff/pending. The last four rows come from the configurations of the capacitors, the switch, the latch and the column load in the same CI run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred offset after calibration, worst of the mismatch run | at most 1 | 0.323 | mV | ss_n40C_1v62 sample 26 | 0.0003 | 0.323 | met on the schematic |
+| Input-referred offset after calibration, worst of the mismatch run | at most 1 | 0.40125 | mV | ff_125C_1v98 sample 22 | 0.013 | 0.40125 | met on the schematic |
 | Calibration done after enable | at most 20 | 16.753 | us | ss_n40C_1v62 sample 1 | 16.753 | 16.753 | met on the schematic |
-| 0.8 V output step into 2 pF, to within 1 mV, slower edge | at most 1.5 | 0.53109 | us | ss_125C_1v62 | 0.43558 | 0.53109 | met on the schematic |
+| 0.8 V output step into 2 pF, to within 1 mV, slower edge | at most 1.5 | 0.57856 | us | ss_125C_1v62 | 0.48622 | 0.57856 | met on the schematic |
 | OTA open-loop DC gain, least over the 0.8 V output range | at least 66 | 79.96 | dB | ss_n40C_1v62 | 79.96 | 87.318 | met on the schematic |
-| Phase margin of the gain-of-4 loop | at least 55 | 89.02 | deg | ss_n40C_1v62 | 89.02 | 90.222 | met on the schematic |
+| Phase margin of the gain-of-4 loop | at least 55 | 89.111 | deg | ss_n40C_1v62 | 89.111 | 90.292 | met on the schematic |
 | Reference current change from 1.62 V to 1.98 V | at most 2 | 1.1912 | % | ss_n40C_1v62 | 0.60643 | 1.1912 | met on the schematic |
 | Reference within 2% of its final current after the supply ramp ends | at most 10 | 0.3075 | us | ss_n40C_1v62 tramp=1e-06 | 0 | 0.3075 | met on the schematic |
-| Channel power with its bias | at most 380 | 159.7 | uW | tt_027C_1v80 | 159.7 | 159.7 | met on the schematic |
+| Channel power with its bias | at most 380 | 159.61 | uW | tt_027C_1v80 | 159.61 | 159.61 | met on the schematic |
 | Signed untrimmed offset over the trim half range; mean plus and minus three sigma within 0.75 covers four sigma and the mean | at least -0.75, at most 0.75 | -0.35879 |  | ff_125C_1v98, 3sigma of 30 samples | -0.35879 | 0.32115 | met on the schematic |
-| Whole channel, pixel to output, at typical | at least 3.96, at most 4.04 | 3.9992 |  | tt_027C_1v80 | 3.9992 | 3.9992 | met on the schematic |
-| Whole channel, pixel to output | at least 3.96, at most 4.04 | 3.9982 |  | ss_n40C_1v62 | 3.9982 | 3.9996 | met on the schematic |
-| Model against transistors, settled output after a 0.15 V input step | at most 2 | 0.3642 | mV | ff_125C_1v98 | 0.062312 | 0.3642 | met on the schematic |
+| Whole channel, pixel to output, at typical | at least 3.96, at most 4.04 | 3.9898 |  | tt_027C_1v80 | 3.9898 | 3.9898 | met on the schematic |
+| Whole channel, pixel to output | at least 3.96, at most 4.04 | 3.9875 |  | ff_125C_1v98 | 3.9875 | 3.9901 | met on the schematic |
+| Model against transistors, settled output after a 0.15 V input step | at most 2 | 1.6507 | mV | ff_125C_1v98 | 0.25369 | 1.6507 | met on the schematic |
 | Self-checking bench of the trim search around the model | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
 | Output bits unknown after reset, in Icarus | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-| Trim search after OpenROAD, worst setup slack at the slow and fast corners, 5% derate | at least 0 | 4.326 | ns | tt_027C_1v80 | 4.326 | 4.326 | met |
-| Trim search after OpenROAD, worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22471 | ns | tt_027C_1v80 | 0.22471 | 0.22471 | met |
+| Trim search after OpenROAD, worst setup slack at the slow and fast corners, 5% derate | at least 0 | 3.7285 | ns | tt_027C_1v80 | 3.7285 | 3.7285 | met |
+| Trim search after OpenROAD, worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.17668 | ns | tt_027C_1v80 | 0.17668 | 0.17668 | met |
 | Trim search after OpenROAD, routing and antenna violations | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-| Output noise of gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded, estimated from .noise | at most 500 | 700.83 | uV | ff_125C_1v98 | 552.48 | 700.83 | missed on the schematic (stretch) |
-| Offset change, calibrated at 27 C and run at 125 C, worst of the mismatch run | at most 2 | 0.76545 | mV | tt_027C_1v80 sample 14 | 0.023193 | 0.76545 | met on the schematic (stretch) |
-| out within 20 mV of vref with S_rst open, so the phase margin is that of a working amplifier | at most 20 | 0.61041 | mV | ff_125C_1v98 | 0.071899 | 0.61041 | met on the schematic |
+| Output noise of gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded, estimated from .noise | at most 500 | 701.75 | uV | ff_125C_1v98 | 552.15 | 701.75 | missed on the schematic (stretch) |
+| Offset change, calibrated at 27 C and run at 125 C, worst of the mismatch run | at most 2 | 0.76723 | mV | tt_027C_1v80 sample 14 | 0.019305 | 0.76723 | met on the schematic (stretch) |
+| out within 20 mV of vref with S_rst open, so the phase margin is that of a working amplifier | at most 20 | 0.61036 | mV | ff_125C_1v98 | 0.071845 | 0.61036 | met on the schematic |
 | out within 20 mV of vref in the noise bench | at most 20 | 0.61041 | mV | ff_125C_1v98 | 0.071899 | 0.61041 | met on the schematic |
 | Least vds - vdsat of the output stack's sources and cascodes at 0.40 V and 1.26 V | at least 50 | 65.42 | mV | ff_125C_1v98 | 65.42 | 71.023 | met on the schematic |
-| Change of out over the last 50 ns of each reset phase of the search, up to 2 ns before S_rst opens | at most 5 | 1.368 | mV | ss_125C_1v62 | 0.314 | 1.368 | met on the schematic |
-| Phase margin of the unity-gain reset loop | at least 55 | 71.102 | deg | ff_125C_1v98 | 71.102 | 73.149 | met on the schematic |
+| Change of out over the last 50 ns of each reset phase of the search, up to 2 ns before S_rst opens | at most 5 | 1.31 | mV | ss_125C_1v62 | 0.302 | 1.31 | met on the schematic |
+| Phase margin of the unity-gain reset loop | at least 55 | 68.675 | deg | ff_125C_1v98 | 68.675 | 70.029 | met on the schematic |
 | Phase margin of the trim reference's own loop | at least 55 | 76.887 | deg | ff_125C_1v98 | 76.887 | 84.314 | met on the schematic |
-| Move of out for 0.2 mV at the OTA input in one 1.8 us integrate phase of the search, gm*T/C of 100 or more | at least 20 | 22.55 | mV | ss_125C_1v62 | 22.55 | 29.673 | met on the schematic |
-| Slope of col through the read window, from S_rst opening to the sample of the signal level | at most 1 | 0.53778 | mV/us | ff_125C_1v98 sample 15 | 0.0011111 | 0.53778 | met on the schematic |
+| Move of out for 0.2 mV at the OTA input in one 1.8 us integrate phase of the search, gm*T/C of 100 or more | at least 20 | 21.206 | mV | ss_125C_1v62 | 21.206 | 28.28 | met on the schematic |
+| Slope of col through the read window, from S_rst opening to the sample of the signal level | at most 1 | 0.52222 | mV/us | ff_125C_1v98 sample 15 | 0.00022222 | 0.52222 | met on the schematic |
 | Signed untrimmed offset over the trim half range; mean plus and minus three sigma within 0.6 leaves a fifth of the range beyond four sigma and the mean | at least -0.6, at most 0.6 | -0.35879 |  | ff_125C_1v98, 3sigma of 30 samples | -0.35879 | 0.32115 | met on the schematic |
-| Sampling over feedback capacitance on sum, with both switches open, as the model bench measures it for the model | at least 3.98, at most 4.02 | 4.0023 |  | ff_125C_1v98 | 4.0003 | 4.0023 | met on the schematic |
+| Sampling over feedback capacitance on sum, with both switches open, as the model bench measures it for the model | at least 3.98, at most 4.02 | 3.9911 |  | tt_027C_1v80 | 3.9911 | 3.9966 | met on the schematic |
 | Self-checking bench of the trim search around the model, on the flow's routed netlist with the kit's cell models | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-| Phase margin of the PMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 81.04 | deg | tt_027C_1v80 | 81.04 | 81.93 | met on the schematic |
-| Phase margin of the NMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 69.49 | deg | ff_125C_1v98 | 69.49 | 72.974 | met on the schematic |
+| Phase margin of the PMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 81.038 | deg | tt_027C_1v80 | 81.038 | 81.934 | met on the schematic |
+| Phase margin of the NMOS gain booster's loop, broken at its output, with the OTA in the gain-of-4 loop | at least 55 | 69.495 | deg | ff_125C_1v98 | 69.495 | 72.977 | met on the schematic |
 | out within 20 mV of vref in the booster bench, so the margins are those of a working amplifier | at most 20 | 0.61041 | mV | ff_125C_1v98 | 0.071899 | 0.61041 | met on the schematic |
+| Tracking checks that did not vote toward the searched code after a load two LSB above and two below, or did not hold at it | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| Tracking decisions against the operating points' signs, with the zero planted a tenth of an LSB from the trial code across each major carry | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| Input-referred offset read with S_rst closed as cal_busy falls after the tracking checks | at most 0.6 | 0.12785 | mV | ff_125C_1v98 | 0.07172 | 0.12785 | met on the schematic |
+| Change of that offset over the next 10 us, a tenth of an LSB at most once cal_busy has fallen | at most 0.05 | 0.00127 | mV | ss_125C_1v62 | 9e-05 | 0.00127 | met on the schematic |
+| Cs/Cf as the amplifier sees it, from the AC current into sum held at 1.20 V with col and out driven in turn | at least 3.984, at most 4.016 | 3.9941 |  | ff_125C_1v98 sample 5 | 3.9941 | 4.0019 | met |
+| Signed charge left on 1.4 pF as the switch opens from 1.20 V, the larger of the two sides, with the other held | at least -0.4, at most 0.4 | 0.35291 | fC | ss_n40C_1v62 sample 5 | -0.17348 | 0.35291 | met |
+| Signed input-referred offset of the drawn latch at 1.20 V common mode; mean plus and minus three sigma within 15 mV | at least -15, at most 15 | -9.7253 | mV | ss_125C_1v62, 3sigma of 30 samples | -9.7253 | 7.6453 | met |
+| Largest change of the current at col from 0.55 V to 1.2 V, against its value at 0.9 V | at most 2 | 0.26413 | % | ss_n40C_1v62 | 0.21745 | 0.26413 | met |
 
-The tracking rows came after that run. With the OTA and trim DAC extracted and no mismatch, `signoff sim signoff/ortrim.toml tracking` at the four corners (2026-12-26, 11:54 to 11:59 UTC) gave these figures, and the tracking cases of the logic bench passed on the RTL and on the routed netlist (datasheet, section Logic):
-
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Tracking checks that did not vote toward the searched code after a load two LSB above and two below, or did not hold at it | at most 0 | 0 | | every corner | met on the schematic |
-| Tracking decisions against the operating points' signs, with the zero planted a tenth of an LSB from the trial code across each major carry | at most 0 | 0 | | every corner | met on the schematic |
-| Input-referred offset read with S_rst closed as cal_busy falls after the tracking checks | at most 0.6 | 0.128 | mV | ff_125C_1v98 | met on the schematic |
-| Change of that offset over the next 10 us | at most 0.05 | 0.0013 | mV | ss_125C_1v62 | met on the schematic |
-
-In that CI run the whole of `make test` took 1059 s on 8 cores and 106.8 processor minutes (105.0 user, 1.8 system), and the channel bench's 124 runs 48.4 of them. The project's design review gives the runs behind each case, and the crossings of the specification's ranges.
+In that CI run the whole of `make test` took 2164 s on 8 cores and 223.0 processor minutes (219.2 user, 3.8 system). The project's design review gives the runs behind each case, and the crossings of the specification's ranges.
 
 ## Using the channel
 
@@ -82,12 +81,12 @@ Six cells are drawn in Magic by one Tcl script each (layout/), with the kit's ow
 
 | Cell | Area | Layout | Own sign-off |
 |---|---|---|---|
-| ortrim_ota | 7280 um2 (44.2 by 164.8 um) | common-centroid input quad with dummy fingers at both ends; PMOS sources and NMOS sinks interdigitated, cascodes as matched pairs, every device in its own guard ring; metal3 spines beside the stack, inn and out on opposite sides | signoff/ortrim_ota.toml: ota_dc_gain on the drawn OTA alone, fault quad_dummy_on_inn caught by LVS |
-| ortrim_trimdac | 30781 um2 (225.4 by 136.6 um) | one unit cell (sink and two switches) in an 11 by 11 array; each bit's units symmetric about the centre, the 13 bias diode units inside, a ring of 40 dummy units with the sink and wires but no switches; trimp and trimn on metal4 branches, 78 fF each | signoff/ortrim_trimdac.toml: dac_step_error, the worst step between adjacent codes over 30 samples at each corner |
-| ortrim_caps | 1800 um2 (40.3 by 44.7 um) | 3 by 3 array of 250 fF MIM units: Cs the four corners, Cf the centre, dummies between them on vss; sum on metal5 straps over the top plates, col and out on metal2 beneath the bottom plates and dummies; a vss frame on metal3 and metal4 where a neighbour's plates would be | signoff/ortrim_caps.toml: caps_ratio, Cs/Cf from the AC current into sum held at 1.20 V, 30 samples at each corner (3.984 to 4.016); faults feedback_cap_width (Cf drawn 11.08 um square, which passes DRC and LVS) caught by caps_ratio, and caps_out_over_sum caught by LVS |
-| ortrim_switch | 203 um2 (10.9 by 18.7 um) | NMOS and PMOS of the transmission gate in the middle, each half-size dummy mirrored beside it about the gate, the inverter above; a and b at the two lower corners, short | signoff/ortrim_switch.toml: switch_charge, the signed charge left on 1.4 pF as the switch opens from 1.20 V, either side, 30 samples at each corner (within 0.4 fC) |
-| ortrim_strongarm | 2046 um2 (25.5 by 80.2 um) | input pair and both cross-coupled pairs each in two common-centroid rows, the output latch and the local clock drivers beside them; matched nets wired as mirror images about the centre | signoff/ortrim_strongarm.toml: latch_offset, mean plus and minus three sigma of the input-referred offset over 30 samples at each corner (within 15 mV) |
-| ortrim_colload | 236 um2 (12.7 by 18.7 um) | the cascode stacked on the sink, two fingers each | signoff/ortrim_colload.toml: colload_current, the current at col from 0.55 V to 1.2 V against its value at 0.9 V (within 2 %) |
+| ortrim_ota | 7280 um2 (44.2 by 164.8 um) | common-centroid input quad with dummy fingers at both ends; PMOS sources and NMOS sinks interdigitated, cascodes as matched pairs, every device in its own guard ring; metal3 spines beside the stack, inn and out on opposite sides | signoff/ortrim_ota.toml: SIGNOFF PASS (zero DRC errors in both decks, LVS match, ota_dc_gain 79.9 to 87.3 dB on the drawn OTA alone, fault quad_dummy_on_inn caught by LVS), in a run of commit 97239f3, 2026-12-26 19:30 UTC, after its bench took the bias's present sizes (81.5 to 89.8 dB before, in the CI run of commit 926d043) |
+| ortrim_trimdac | 30781 um2 (225.4 by 136.6 um) | one unit cell (sink and two switches) in an 11 by 11 array; each bit's units symmetric about the centre, the 13 bias diode units inside, a ring of 40 dummy units with the sink and wires but no switches; trimp and trimn on metal4 branches, 78 fF each | signoff/ortrim_trimdac.toml: SIGNOFF PASS in the CI run of commit 926d043 (zero DRC errors in both decks, LVS match, dac_step_error 0.242 LSB at worst over 30 samples at each corner) |
+| ortrim_caps | 1800 um2 (40.3 by 44.7 um) | 3 by 3 array of 250 fF MIM units: Cs the four corners, Cf the centre, dummies between them on vss; sum on metal5 straps over the top plates, col and out on metal2 beneath the bottom plates and dummies; a vss frame on metal3 and metal4 where a neighbour's plates would be | signoff/ortrim_caps.toml: caps_ratio, Cs/Cf from the AC current into sum held at 1.20 V, 30 samples at each corner (3.984 to 4.016); faults feedback_cap_width (Cf drawn 11.08 um square, which passes DRC and LVS) caught by caps_ratio, and caps_out_over_sum caught by LVS; SIGNOFF PASS in the CI run of commit 926d043, caps_ratio 3.9941 to 4.0019 |
+| ortrim_switch | 203 um2 (10.9 by 18.7 um) | NMOS and PMOS of the transmission gate in the middle, each half-size dummy mirrored beside it about the gate, the inverter above; a and b at the two lower corners, short | signoff/ortrim_switch.toml: switch_charge, the signed charge left on 1.4 pF as the switch opens from 1.20 V, either side, 30 samples at each corner (within 0.4 fC); SIGNOFF PASS in the CI run of commit 926d043, -0.173 to 0.353 fC |
+| ortrim_strongarm | 2046 um2 (25.5 by 80.2 um) | input pair and both cross-coupled pairs each in two common-centroid rows, the output latch and the local clock drivers beside them; matched nets wired as mirror images about the centre | signoff/ortrim_strongarm.toml: latch_offset, mean plus and minus three sigma of the input-referred offset over 30 samples at each corner (within 15 mV); SIGNOFF PASS in the CI run of commit 926d043, -9.73 to 7.65 mV |
+| ortrim_colload | 236 um2 (12.7 by 18.7 um) | the cascode stacked on the sink, two fingers each | signoff/ortrim_colload.toml: colload_current, the current at col from 0.55 V to 1.2 V against its value at 0.9 V (within 2 %); SIGNOFF PASS in the CI run of commit 926d043, 0.217 to 0.264 % |
 
 ![ortrim_ota](doc/ortrim_ota.png) ![ortrim_trimdac](doc/ortrim_trimdac.png)
 
@@ -101,21 +100,21 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, compiles the trim search and draws the two layouts |
-| `make sim` | all of that, then the nominal channel testbench at typical, without the mismatch samples (26 s once the build is done, on 2026-12-26 07:50 UTC) |
+| `make` | netlists the schematics, compiles the trim search and draws the six layouts |
+| `make sim` | all of that, then the nominal channel testbench at typical, without the mismatch samples (66 s once the build is done, on 2026-12-26 19:31 UTC) |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | the short benches once at the five crossings of the specification's ranges (outside CI) |
 | `make sweep` | on the model, from the last sign-off run, at each corner: calibrations of 2,000 drawn offsets and the output transfer in Icarus, then 2,000 tracking columns warmed from -40 C to 125 C and held for 10,000 frames in Verilator; into doc/sweep (outside CI, four processes at a time) |
 | `make plots` | the datasheet's curves in doc/ from their benches and the last sign-off run (outside CI) |
 | `make pictures` | the layout PNGs in doc/ (outside CI) |
 
-`.ci/run` installs what the build uses and runs `make test`, which ends by printing the processor minutes of each bench and fault (benches/bench_times.tcl) and the open items. The CI run of commit 9396135 took 1059 s on 8 cores and 106.8 processor minutes, within the 1200 s and 140 processor minutes that CI is held to; the channel bench took 48.4 of them (55 allowed). The same commit pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, 2026-12-26 08:10 to 09:05 UTC) took 3269 s and 105.1 processor minutes, and every configuration ended SIGNOFF PASS there too.
+`.ci/run` installs what the build uses and runs `make test`, which ends by printing the processor minutes of each bench and fault (benches/bench_times.tcl) and the open items. CI is held to 1200 s and 140 processor minutes on the 8 cores of the machine on which the CI run of commit 9396135 took 1059 s and 106.8 processor minutes. The machine of the present runs is slower: the same benches (commit ffed936) took 2210 s and 203.9 processor minutes on it, and the CI run of commit 926d043, with tracking and the six drawn cells, 2164 s and 223.0. Scaled by that pair, the present work would take about 1040 s and 117 processor minutes on the first machine, inside both limits, but the limits can't be read directly here, and signoff/pending says so (ci_budget). The channel bench took 120.2 processor minutes here (121.2 for commit ffed936), the trim bench 22.7 (31.3), tracking 7.2, and the four new cells' own configurations 5.9 together.
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics; ortrim_trimdac and ortrim_trimref are written by the Tcl scripts beside them |
 | spice/ | ortrim_afe, hand-written SPICE above the leaf cells |
-| layout/ | the Magic scripts of the two drawn cells, and the script that draws their pictures |
+| layout/ | the Magic scripts of the six drawn cells, and the script that draws their pictures |
 | rtl/ | the trim search and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model of the channel, and the sweep that runs it over long records |
 | flow/ | the OpenROAD flow of the trim search on sky130_fd_sc_hd, its constraints and its timing script |

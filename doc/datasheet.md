@@ -102,15 +102,15 @@ A check therefore takes 220 cycles (22 us) from the clock edge that samples trac
 
 Each code change kicks the DAC's gate line, which recovers with a time constant of 1.0 to 1.5 us. The 60-cycle holds are sized from a transistor run at the major carries (15 to 16, 31 to 32, 47 to 48), where a change switches 31 or more units. At the worst carry and corner (47 to 49 at ss_125C_1v62) the offset is within a tenth of an LSB of its final value 4.26 us after the change, and within 0.015 mV after 6 us. The search at power-up does not wait in this way, and its figures above include the kick.
 
-The tracking bench (benches/tracking.tcl) runs the front end with the OTA and trim DAC extracted and the logic in d_cosim at each corner, without mismatch. It loads the code two LSB above the searched one, then two below, then the searched code itself, with one check after each, and reads the offset with S_rst closed as cal_busy falls. It then plants an input offset that puts the zero a tenth of an LSB from the trial code across each major carry, on the side away from which the code change kicks the offset, and compares each decision with the sign that operating points give. The figures below come from `signoff sim signoff/ortrim.toml tracking` at the four corners (2026-12-26, 11:54 to 11:59 UTC).
+The tracking bench (benches/tracking.tcl) runs the front end with its drawn cells extracted and the logic in d_cosim at each corner, without mismatch. It loads the code two LSB above the searched one, then two below, then the searched code itself, with one check after each, and reads the offset with S_rst closed as cal_busy falls. It then plants an input offset that puts the zero a tenth of an LSB from the trial code across each major carry, on the side away from which the code change kicks the offset, and compares each decision with the sign that operating points give. The figures below come from the tracking bench of the CI run of commit 926d043, with the six drawn cells extracted (the same bench with the OTA and trim DAC alone extracted, `signoff sim signoff/ortrim.toml tracking` at 11:54 to 11:59 UTC, gave the same votes and offsets within 0.001 mV).
 
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | Limit |
 |---|---|---|---|---|---|
 | Searched code | 32 | 32 | 32 | 33 | |
 | Votes from c + 2, c - 2 and c | down, up, hold | down, up, hold | down, up, hold | down, up, hold | toward c, then hold |
 | Decisions at the carries against the operating points | 6 of 6 | 6 of 6 | 6 of 6 | 6 of 6 | every one |
-| Offset read after the checks | 0.087 | 0.072 | 0.118 | 0.128 mV | 0.6 mV |
-| Change of that read over the next 10 us | 0.4 | 0.3 | 1.3 | 0.0 uV | 50 uV |
+| Offset read after the checks | 0.086 | 0.072 | 0.118 | 0.128 mV | 0.6 mV |
+| Change of that read over the next 10 us | 0.3 | 0.2 | 1.3 | 0.1 uV | 50 uV |
 
 Long records on the model (`make sweep` of 2026-12-26 from 14:29 UTC, section Long records on the model) give the warm-up and the hold over many columns, with the decision noise that .noise estimates for each integrate phase and each column's own drift:
 
@@ -126,32 +126,34 @@ S_rst belongs to the check while cal_busy is high, so phi_rst has no effect then
 
 ## Electrical characteristics
 
-All figures come from `signoff run signoff/ortrim.toml` in the CI run of commit 9396135 on a clean clone (2026-12-26, from 07:51 UTC), unless a row names another run. The OTA and the trim DAC are simulated from their extracted layouts (capacitance only) and every other cell from its schematic. Typical is tt_027C_1v80 without mismatch, or the mean of its 30 mismatch samples where the row takes samples. Minimum and maximum are taken over the four corners and, where the row takes them, over 30 mismatch samples at each corner.
+All figures come from `signoff run signoff/ortrim.toml` in the CI run of commit 926d043 on a clean clone (2026-12-26, from 18:52 UTC), unless a row names another run. The six drawn cells (OTA, trim DAC, capacitors, switch, latch and column load) are simulated from their extracted layouts (capacitance only), and the pixel and the bias chain from their schematics. Typical is tt_027C_1v80 without mismatch, or the mean of its 30 mismatch samples where the row takes samples. Minimum and maximum are taken over the four corners and, where the row takes them, over 30 mismatch samples at each corner.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Input-referred offset after calibration, magnitude | every corner, 30 samples each | 0.0003 | 0.138 | 0.323 | mV | extracted OTA and DAC |
+| Input-referred offset after calibration, magnitude | every corner, 30 samples each | 0.013 | 0.162 | 0.401 | mV | drawn cells extracted |
 | Untrimmed offset, mean plus and minus three sigma, over the half range | 30 samples each corner | -0.359 | | 0.321 | | extracted OTA and DAC |
 | Trim LSB | without mismatch | 0.472 | 0.502 | 0.518 | mV | extracted (model bench) |
 | Trim LSB | 30 samples each corner | 0.446 | | 0.566 | mV | extracted OTA and DAC |
-| Calibration time from enable | every corner and sample | | 16.753 | 16.753 | us | extracted OTA and DAC |
-| Gain, pixel to output | every corner | 3.9982 | 3.9992 | 3.9996 | V/V | extracted OTA and DAC |
-| Settling of a 0.8 V output step to 1 mV, slower edge | 2 pF load | 0.436 | 0.469 | 0.531 | us | extracted OTA and DAC |
+| Calibration time from enable | every corner and sample | | 16.753 | 16.753 | us | drawn cells extracted |
+| Gain, pixel to output | every corner | 3.9875 | 3.9898 | 3.9901 | V/V | drawn cells extracted |
+| Settling of a 0.8 V output step to 1 mV, slower edge | 2 pF load | 0.486 | 0.486 | 0.579 | us | drawn cells extracted |
 | OTA open-loop DC gain, least over 0.40 V to 1.26 V | every corner | 80.0 | 87.3 | | dB | extracted OTA |
-| Phase margin, gain-of-4 loop | every corner | 89.0 | 89.7 | | deg | extracted OTA and DAC |
-| Phase margin, unity-gain reset loop | every corner | 71.1 | 72.3 | | deg | extracted OTA and DAC |
+| Phase margin, gain-of-4 loop | every corner | 89.1 | 89.8 | | deg | drawn cells extracted |
+| Phase margin, unity-gain reset loop | every corner | 68.7 | 69.5 | | deg | drawn cells extracted |
 | Reference current change, 1.62 V to 1.98 V | each corner | 0.61 | 0.84 | 1.19 | % | schematic |
 | Reference start-up after a 1 us or 1 ms supply ramp | every corner | | | 0.31 | us | schematic |
-| Channel power with its bias | 1.8 V, 27 C | | 159.7 | | uW | extracted OTA and DAC |
-| Offset drift, calibrated at 27 C and run at 125 C | tt process, 30 samples | 0.02 | 0.25 | 0.77 | mV | extracted OTA and DAC |
-| Output noise, gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded | every corner, estimate from .noise | 552 | 631 | 701 | uV rms | extracted OTA and DAC |
-| Model against transistors, settled output after a 0.15 V step | every corner | 0.06 | 0.30 | 0.36 | mV | model and extracted |
+| Channel power with its bias | 1.8 V, 27 C | | 159.6 | | uW | drawn cells extracted |
+| Offset drift, calibrated at 27 C and run at 125 C | tt process, 30 samples | 0.02 | 0.25 | 0.77 | mV | drawn cells extracted |
+| Output noise, gain stage and column, 1 Hz to 10 MHz, pixel reset noise excluded | every corner, estimate from .noise | 552 | 631 | 702 | uV rms | drawn cells extracted |
+| Model against transistors, settled output after a 0.15 V step | every corner | 0.25 | 0.26 | 1.65 | mV | model and drawn cells extracted |
 
 The specification holds offset after calibration to 1.0 mV, calibration time to 20 us, settling to 1.5 us, the OTA's DC gain to 66 dB, the phase margin to 55 degrees, the reference's supply change to 2 %, power to 380 uW, and the model to 2 mV. Every one of these rows is met.
 
 The output noise is a stretch row of the specification at 500 uV rms, and it is missed at every corner. ngspice has no periodic noise analysis, so the figure is an estimate from .noise with the switches in their read state. The noise bench prints each device group's share, and the OTA alone contributes 339 to 493 uV of it in the same run, the rest coming from the pixel follower, the column load and the bias. The offset drift, also a stretch row (2 mV), is met.
 
-The OTA and DAC figures hold for the drawn cells. The trim DAC's gate line recovers with a time constant of about 1.2 us after a code change, which the search sees as a small error in its early decisions. The transistor figures above include it.
+The model's agreement with the transistors fell from 0.36 to 1.65 mV at ff_125C_1v98 (and to 1.03 mV at ss_125C_1v62) once the drawn switch replaced the schematic one. The same model bench with the former switch schematic gave 0.34 mV there (a run by hand of commit 82fcba8 with that schematic, 2026-12-26 19:06 to 19:30 UTC). The drawn switch's smaller PMOS leaks more when hot (74 pA against 22 pA off, in a single-device run), and the model bench's step leaves both switches open on sum for 3.9 us before it reads out, so the difference is most likely that leakage charging Cf, which the model does not carry. The row holds 2 mV.
+
+The trim DAC's gate line recovers with a time constant of about 1.2 us after a code change, which the search sees as a small error in its early decisions. The transistor figures above include it.
 
 ## Logic
 
@@ -200,29 +202,29 @@ The model bench (benches/model.tcl) takes every parameter from one transient of 
 | Parameter | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | Unit |
 |---|---|---|---|---|---|
 | GAIN, secant over the 0.6 V step | 91.8 | 79.3 | 92.4 | 88.5 | dB |
-| GM | 192.8 | 169.9 | 174.3 | 216.0 | uS |
-| TAU | 72.9 | 80.8 | 81.7 | 63.2 | ns |
-| CS / CF | 4.0003 | 4.0003 | 4.0019 | 4.0023 | |
-| CIN | 126 | 174 | 133 | 121 | fF |
-| LOAD | 2.35 | 2.21 | 2.37 | 2.28 | pF |
+| GM | 192.8 | 169.8 | 174.3 | 216.0 | uS |
+| TAU | 75.0 | 83.0 | 80.8 | 61.9 | ns |
+| CS / CF | 3.9911 | 3.9921 | 3.9966 | 3.9957 | |
+| CIN | 156 | 203 | 163 | 152 | fF |
+| LOAD | 2.37 | 2.24 | 2.30 | 2.18 | pF |
 | OFFSET (untrimmed, without mismatch) | -0.336 | -0.185 | -0.351 | -0.852 | mV |
 | LSB | 0.502 | 0.518 | 0.472 | 0.485 | mV |
 | HALF_STEP | -0.248 | -0.256 | -0.234 | -0.239 | mV |
 | SLEW_RISE, SLEW_FALL | 19.4, 19.0 | 14.5, 13.1 | 21.5, 21.0 | 27.3, 27.2 | uA |
-| Model against transistors | 0.30 | 0.28 | 0.06 | 0.36 | mV |
+| Model against transistors | 0.26 | 0.25 | 1.03 | 1.65 | mV |
 
-The model bench also estimates DECISION_NOISE, the rms input-referred noise that one integrate phase adds to a decision. ngspice has no periodic noise analysis, so this is an estimate from .noise. The OTA's input-referred spectrum, with its own bias and the trim DAC at code 32 at a reset's operating point and S_cal closed, is averaged over the 1.75 us for which S_cal is closed (power weight |sin(pi f T) / (pi f T)|^2 from 1 Hz to 10 MHz). The latch's own noise, from .noise of its input pair at the start of evaluation averaged over the time for which the pair integrates, is divided by the integration gain GM T / (LOAD + CF). The figures below come from `signoff sim signoff/ortrim.toml model` at each corner in turn (2026-12-26, 11:47 to 12:03 UTC, OTA and DAC extracted), whose other parameters and model_agreement equal the table's.
+The model bench also estimates DECISION_NOISE, the rms input-referred noise that one integrate phase adds to a decision. ngspice has no periodic noise analysis, so this is an estimate from .noise. The OTA's input-referred spectrum, with its own bias and the trim DAC at code 32 at a reset's operating point and S_cal closed, is averaged over the 1.75 us for which S_cal is closed (power weight |sin(pi f T) / (pi f T)|^2 from 1 Hz to 10 MHz). The latch's own noise, from .noise of its input pair at the start of evaluation averaged over the time for which the pair integrates, is divided by the integration gain GM T / (LOAD + CF). The figures below come from the same CI run's model bench.
 
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | Unit |
 |---|---|---|---|---|---|
 | DECISION_NOISE (estimate) | 42.8 | 39.2 | 48.3 | 47.8 | uV rms |
-| OTA alone | 42.7 | 39.1 | 48.2 | 47.7 | uV rms |
-| Latch, before the integration gain | 378 | 298 | 427 | 483 | uV rms |
-| Latch integration time | 229 | 269 | 357 | 212 | ps |
+| OTA alone | 42.7 | 39.2 | 48.3 | 47.8 | uV rms |
+| Latch, before the integration gain | 192 | 152 | 214 | 243 | uV rms |
+| Latch integration time | 652 | 825 | 1024 | 575 | ps |
 
 The OTA's share counts flicker noise down to 1 Hz as if each phase drew it afresh, which errs high.
 
-The drift bench also reads the signed change of the trimmed offset from the corner to -40 C and to 125 C, which the long records below draw from. In `signoff sim signoff/ortrim.toml drift --corner tt_027C_1v80` (30 samples, 2026-12-26 11:59 to 12:08 UTC, OTA and DAC extracted), drift_cold_mv read -0.117 to 0.343 mV (mean 0.095, sigma 0.118) and drift_hot_mv -0.765 to 0.133 mV (mean -0.238, sigma 0.199), with a correlation of -0.83 between the two. drift_mv read 0.023 to 0.765 mV, as in the CI run above.
+The drift bench also reads the signed change of the trimmed offset from the corner to -40 C and to 125 C, which the long records below draw from. In `signoff sim signoff/ortrim.toml drift --corner tt_027C_1v80` (30 samples, 2026-12-26 11:59 to 12:08 UTC, OTA and DAC extracted), drift_cold_mv read -0.117 to 0.343 mV (mean 0.095, sigma 0.118) and drift_hot_mv -0.765 to 0.133 mV (mean -0.238, sigma 0.199), with a correlation of -0.83 between the two. drift_mv read 0.023 to 0.765 mV there, and 0.019 to 0.767 mV in the CI run above with the drawn cells extracted.
 
 The model leaves out noise other than the decision noise, the DAC's gate-line recovery after a code change, and the pixel. Use the transistor benches for those.
 
@@ -230,7 +232,7 @@ The model leaves out noise other than the decision noise, the DAC's gate-line re
 
 `make sweep` (model/sweep.tcl) runs four records at each corner, with the model's parameters from the model bench of a sign-off run. Two run in Icarus: 2,000 calibrations of untrimmed offsets, drawn with a fixed seed from the mean and sigma of that corner's trim_range figures, and a ramp of col by 0.2 V after a reset, so that out covers the 0.8 V range. Two run in Verilator, on 2,000 columns with the same offsets, each with its own drift drawn from the drift bench's samples and the corner's decision noise: a warm-up from -40 C to 125 C at 1 C for each frame after a search at -40 C, and 10,000 frames at the corner's own temperature after a search there, each frame holding one tracking check and one read with S_rst closed. doc/sweep holds every record, failures included, and a summary with the run time.
 
-The records in doc/sweep were made on 2026-12-26 (from 14:29 UTC, 1972 s on 8 cores with four processes at a time, 129 processor minutes) from a folder laid out as a sign-off run and filled from `signoff sim` runs of the model bench at each corner and the drift bench at tt_027C_1v80 (the runs named above) and of the trim bench at the four corners with 30 samples (`signoff sim signoff/ortrim.toml trim`, 2026-12-26 11:35 to 11:51 UTC), all with the OTA and DAC extracted. Every one of the 8,000 calibrations ended within 0.263 mV of zero offset, and the transfer was a straight line within 0.001 mV, with a gain of 3.9979 to 4.0015 and the full 0.800 V swing at every corner, as in the records made before from the CI run of commit 9396135.
+The records in doc/sweep were made on 2026-12-26 (from 14:29 UTC, 1972 s on 8 cores with four processes at a time, 129 processor minutes) from a folder laid out as a sign-off run and filled from `signoff sim` runs of the model bench at each corner and the drift bench at tt_027C_1v80 (the runs named above) and of the trim bench at the four corners with 30 samples (`signoff sim signoff/ortrim.toml trim`, 2026-12-26 11:35 to 11:51 UTC), all with the OTA and DAC extracted and the other cells as schematics. They were not made again once the capacitors, the switch, the latch and the column load were drawn, whose model parameters differ from those by up to 0.25 % in CS / CF, 30 fF in CIN and 3 % in TAU. Every one of the 8,000 calibrations ended within 0.263 mV of zero offset, and the transfer was a straight line within 0.001 mV, with a gain of 3.9979 to 4.0015 and the full 0.800 V swing at every corner, as in the records made before from the CI run of commit 9396135.
 
 | Corner | Warm-up, worst offset (mV) | Warm-up, columns within 0.6 mV | Warm-up, above 1.0 mV | Hold, code changes in 10,000 frames |
 |---|---|---|---|---|
@@ -243,7 +245,7 @@ The code change at ss_125C_1v62 followed a search decision that the decision noi
 
 ## Curves
 
-Each curve below was drawn by `make plots` (doc/plots.tcl), which lists the run behind each file in doc/plots.txt. All but the sweep's histogram, which comes from the model, are transistor runs with the OTA and trim DAC from their extracted layouts.
+Each curve below was drawn by `make plots` (doc/plots.tcl), which lists the run behind each file in doc/plots.txt. All but the sweep's histogram, which comes from the model, are transistor runs with the OTA and trim DAC from their extracted layouts and the other cells as schematics, made before the capacitors, the switch, the latch and the column load were drawn. They were not drawn again for this datasheet, so they show the channel as it was then, with the sizes of the former switch and latch.
 
 ![0.8 V output step](ortrim_settle.png)
 
@@ -261,6 +263,19 @@ Each curve below was drawn by `make plots` (doc/plots.tcl), which lists the run 
 
 ## Layout
 
-The OTA (7280 um2, 44.2 um by 164.8 um) and the trim DAC (30781 um2, 225.4 um by 136.6 um) are drawn in Magic by one script each (layout/), pass DRC in both of the kit's decks and LVS, and are simulated from their extracted netlists in every bench above. The OTA's input pair is a common-centroid quad with dummy fingers at both ends. The DAC is one unit cell placed as an 11 by 11 array, with each bit's units spread symmetrically about the centre and a ring of dummy units around it, which keep the sink and the wires but not the switches. Antenna rules were not run on either cell.
+Six cells are drawn in Magic by one script each (layout/), pass DRC in both of the kit's decks and LVS, and are simulated from their extracted netlists (capacitance only) in every bench above: the OTA, the trim DAC, the capacitors, the switch, the latch and the column load. The pixel, the reference, the cascode bias and the trim reference are still schematics, and ortrim_afe carries estimated loads for the routes between cells. Antenna rules were not run on any cell.
+
+| Cell | Area | Width by height | Layout |
+|---|---|---|---|
+| ortrim_ota | 7280 um2 | 44.2 by 164.8 um | common-centroid input quad with dummy fingers at both ends; PMOS sources, NMOS sinks and booster pairs interdigitated |
+| ortrim_trimdac | 30781 um2 | 225.4 by 136.6 um | one unit cell placed as an 11 by 11 array, each bit's units spread symmetrically about the centre, a ring of dummy units with the sink and wires but not the switches |
+| ortrim_caps | 1800 um2 | 40.3 by 44.7 um | 3 by 3 array of 250 fF MIM units, Cf in the centre, Cs at the corners and dummies between; sum on metal5 over the top plates, col and out on metal2 under the bottom plates |
+| ortrim_switch | 203 um2 | 10.9 by 18.7 um | transmission gate with each half-size dummy mirrored beside its device, a and b kept short |
+| ortrim_strongarm | 2046 um2 | 25.5 by 80.2 um | input pair and both cross-coupled pairs in common centroid, matched nets wired as mirror images, the output latch beside them |
+| ortrim_colload | 236 um2 | 12.7 by 18.7 um | cascode stacked on the sink |
+
+Magic extracts the metal4 over each MIM unit's metal3 plate as wiring in addition to the kit's MIM model, about 11.7 fF a unit. It adds 4.7 % to Cs and Cf alike, so the ratio is unaffected.
 
 ![OTA layout](ortrim_ota.png) ![Trim DAC layout](ortrim_trimdac.png)
+
+![Capacitor array layout](ortrim_caps.png) ![Switch layout](ortrim_switch.png) ![Latch layout](ortrim_strongarm.png) ![Column load layout](ortrim_colload.png)

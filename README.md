@@ -141,5 +141,9 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 | flow | command (flow/run.tcl): ortrim_cal through OpenROAD-flow-scripts at the slow and fast corners, then the logic bench on the routed netlist | setup_slack_ns, hold_slack_ns, violations, gate_failures |
 | gain (signoff/ortrim_ota.toml, benches/ota_gain.sp) | the drawn OTA alone, biased by bench devices | gain_min_db |
 | dac (signoff/ortrim_trimdac.toml, benches/dac_steps.sp) | the drawn DAC alone at all 64 codes, idac and the folding-node level set per corner | step_error_lsb, lsb_na, half_na |
+| caps (signoff/ortrim_caps.toml, benches/caps_ratio.sp) | the drawn capacitor array alone, sum held at 1.20 V, col and out driven in turn at 1 MHz | ratio, cs_ff, cf_ff |
+| charge (signoff/ortrim_switch.toml, benches/switch_charge.sp) | the drawn switch alone opening from 1.20 V with 1.4 pF on one side and the other held, both ways round | charge_fc (the larger), charge_a_fc, charge_b_fc |
+| offset (signoff/ortrim_strongarm.toml, benches/strongarm_offset.sp) | the drawn latch alone with 2 pF on each input, its trip point found by halving in short transients of one reset and one strobe | offset_mv |
+| current (signoff/ortrim_colload.toml, benches/colload_current.sp) | the drawn column load alone, biased by a bench copy of the cascode bias, col swept from 0.55 V to 1.2 V | change_pct, current_ua, low_pct |
 
 benches/dac_kick.sp steps the trim code through every change that a tracking check makes at the major carries and prints how long the offset takes to settle to a tenth of an LSB. It sized the check's waits and runs by hand only, through its own configuration (`signoff sim signoff/kick/ortrim_kick.toml kick --corner ss_125C_1v62 --samples 0`). benches/wire_caps.tcl sums the extracted capacitance of chosen nets (`tclsh benches/wire_caps.tcl build/extracted/ortrim_trimdac.spice trimp trimn`).

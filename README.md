@@ -108,7 +108,7 @@ The project needs ngspice with d_cosim and Icarus Verilog, xschem, Magic, Netgen
 | `make plots` | the datasheet's curves in doc/ from their benches and the last sign-off run (outside CI) |
 | `make pictures` | the layout PNGs in doc/ (outside CI) |
 
-`.ci/run` installs what the build uses and runs `make test`, which ends by printing the processor minutes of each bench and fault (benches/bench_times.tcl) and the open items. CI is held to 1200 s and 140 processor minutes on the 8 cores of the machine on which the CI run of commit 9396135 took 1059 s and 106.8 processor minutes. The machine of the present runs is slower: the same benches (commit ffed936) took 2210 s and 203.9 processor minutes on it, and the CI run of commit 926d043, with tracking and the six drawn cells, 2164 s and 223.0. Scaled by that pair, the present work would take about 1040 s and 117 processor minutes on the first machine, inside both limits, but the limits can't be read directly here, and signoff/pending says so (ci_budget). The channel bench took 120.2 processor minutes here (121.2 for commit ffed936), the trim bench 22.7 (31.3), tracking 7.2, and the four new cells' own configurations 5.9 together.
+`.ci/run` installs what the build uses and runs `make test`, which ends by printing the processor minutes of each bench and fault (benches/bench_times.tcl) and the open items. CI is held to 1200 s and 140 processor minutes on the 8 cores of the machine on which the CI run of commit 9396135 took 1059 s and 106.8 processor minutes. The machine of the present runs is slower: the same benches (commit ffed936) took 2210 s and 203.9 processor minutes on it, and the CI run of commit 926d043, with tracking and the six drawn cells, 2164 s and 223.0. Scaled by that pair, the present work would take about 1040 s and 117 processor minutes on the first machine, inside both limits, but the limits can't be read directly here, and signoff/pending says so (ci_budget). Runs on this machine scatter: the CI run of commit 7d55799, whose circuits and sign-off tables are those of 926d043, took 2693 s and 283.3 processor minutes (19:33 to 20:18 UTC). The channel bench took 120.2 processor minutes here (121.2 for commit ffed936), the trim bench 22.7 (31.3), tracking 7.2, and the four new cells' own configurations 5.9 together.
 
 | Folder | Contents |
 |---|---|

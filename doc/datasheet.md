@@ -137,7 +137,7 @@ All figures come from `signoff run signoff/ortrim.toml` in the CI run of commit 
 | Calibration time from enable | every corner and sample | | 16.753 | 16.753 | us | drawn cells extracted |
 | Gain, pixel to output | every corner | 3.9875 | 3.9898 | 3.9901 | V/V | drawn cells extracted |
 | Settling of a 0.8 V output step to 1 mV, slower edge | 2 pF load | 0.486 | 0.486 | 0.579 | us | drawn cells extracted |
-| OTA open-loop DC gain, least over 0.40 V to 1.26 V | every corner | 80.0 | 87.3 | | dB | extracted OTA |
+| OTA open-loop DC gain, least over 0.40 V to 1.20 V | every corner | 80.0 | 87.3 | | dB | extracted OTA |
 | Phase margin, gain-of-4 loop | every corner | 89.1 | 89.8 | | deg | drawn cells extracted |
 | Phase margin, unity-gain reset loop | every corner | 68.7 | 69.5 | | deg | drawn cells extracted |
 | Reference current change, 1.62 V to 1.98 V | each corner | 0.61 | 0.84 | 1.19 | % | schematic |
